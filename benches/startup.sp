@@ -1,0 +1,50 @@
+Taflo reference start-up from a supply ramp
+* ----------------------------------------------------------------------------
+* startup.sp  Reference settling after a supply ramp
+* ----------------------------------------------------------------------------
+.include $ROOT/benches/code_drive.spice
+
+* Ramp time, nominal code
+.param tramp=1u code=22
+.csparam tstop={1u+tramp+100u}
+
+* Supply ramp from zero, enable tied to the supply through 10 kOhm
+vvdd vdd 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
+ren vdd en 10k
+
+* Reference with the loads of the macro: the core's mirror pair, the
+* amplifier's bias and the ring's floor unit, with the top level's wires
+xreference vdd 0 en pbias pcasc nbias reference
+Cwire_pbias pbias 0 8f
+Cwire_pcasc pcasc 0 8f
+Cwire_nbias nbias 0 12f
+
+* Core with the converter parked: reset and transfer on, charge steered to B
+xcode code5 code4 code3 code2 code1 code0 vdd code_drive first={code} second={code}
+rreset vdd reset 10k
+rtransfer vdd transfer 10k
+rcharge_b vdd charge_b 10k
+rcharge 0 charge 10k
+xcore vdd 0 pbias pcasc code5 code4 code3 code2 code1 code0 charge charge_b transfer reset vref vfvc core
+
+* Amplifier on the converter's outputs
+xamplifier vdd 0 en nbias vfvc vref ctrl amplifier
+
+* Ring held stopped: its NBIAS load, the floor unit's gate, is the same
+* stopped or running, and a running ring would make the 1 ms ramp a run of
+* 4,400 cycles.
+xoscillator vdd 0 0 nbias ctrl clk clk_b out oscillator
+
+* The reference current is read as VREF, the I_R branch across the fixed
+* R_H string.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+option method=gear
+save v(vdd) v(vref)
+tran 1n $&tstop 0 50n
+wrdata startup.dat v(vdd) v(vref)
+.endc
+.end

@@ -1,0 +1,45 @@
+Taflo code step and return on a locked loop
+* ----------------------------------------------------------------------------
+* step.sp  Four-code trim step and return after lock
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/taflo.spice
+.include $ROOT/benches/code_drive.spice
+
+* Starting code, step time, return time, end time
+.param code=30 tup=50u tdown=105u tstop=160u
+.csparam tstop={tstop}
+
+* Supply
+vvdd vdd 0 {vdd}
+
+* Enable with a 2 ns edge through 10 kOhm
+ven enable_drive 0 pwl(0 0 1u 0 {1u+2n} {vdd})
+ren enable_drive en 10k
+
+* Code pins, stepping by four and back
+xcode code5 code4 code3 code2 code1 code0 vdd code_drive first={code} second={code+4} tup={tup} tdown={tdown}
+
+* Step marker for the measurement, connected to nothing else
+vmark mark 0 pwl(0 0 {tup} 0 {tup+2n} {vdd} {tdown} {vdd} {tdown+2n} 0)
+
+* Macro with its 20 fF clock load
+x1 vdd 0 en code5 code4 code3 code2 code1 code0 out taflo
+cload out 0 20f
+
+* Gear integration with a charge tolerance of 0.01 fC: the trapezoidal
+* rule rings on the divider's fF nodes at the loop's time steps, and a
+* looser tolerance lets steps span switch edges, which leaves 0.03 to
+* 0.2 % of period-to-period noise against the 0.025 to 0.1 % band of a
+* four-code step.
+.option method=gear chgtol=1e-17 klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(out) v(mark) v(x1.xoscillator.ring1) v(x1.ctrl)
+tran 1n $&tstop 0 20n
+wrdata step.dat v(out) v(mark) v(x1.xoscillator.ring1) v(x1.ctrl)
+.endc
+.end
