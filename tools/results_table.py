@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# results_table.py  README results table from a sign-off run
+# ----------------------------------------------------------------------------
+"""Print the README's table of results from spec/values.csv.
+
+    python3 tools/results_table.py [spec/values.csv]
+
+Rows follow the order of signoff/taflo.limits.toml and then
+signoff/taflo.toml. Each cell lists the values of one corner, with the
+supply, temperature or code of each point where a row has several. A
+corner that a row does not name reads "not run"; a named corner with no
+value in the run reads "no figure".
+"""
+
+import csv
+import re
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CONFIGS = ["signoff/taflo.limits.toml", "signoff/taflo.toml"]
+POINT = re.compile(r"^(?P<corner>[a-z_]+?)(?: (?P<rest>.*))?$")
+
+
+def rows():
+    """Specification rows in file order, with their limits."""
+    found = []
+    for path in CONFIGS:
+        with open(path, "rb") as config:
+            found += tomllib.load(config).get("spec", [])
+    return found
+
+
+def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']}{unit}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']}{unit}")
+    return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def label(rest):
+    """Short label of a point: '1.62 V 0 °C', 'code 30', 'sample 2'."""
+    words = []
+    for item in (rest or "").split():
+        name, _, value = item.partition("=")
+        value = value.removesuffix(".0")
+        if name == "tramp":
+            seconds = float(value)
+            words.append(f"ramp {seconds * 1e6:g} µs" if seconds < 1e-3 else f"ramp {seconds * 1e3:g} ms")
+            continue
+        words.append({"vdd": f"{value} V", "temp": f"{value} °C"}.get(name, f"{name} {value}" if value else name))
+    return " ".join(words)
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else "spec/values.csv"
+    cells, sources = {}, {}
+    with open(path) as table:
+        for record in csv.DictReader(table):
+            match = POINT.match(record["where"])
+            corner, rest = match.group("corner"), match.group("rest")
+            name = record["row"]
+            text = f"{float(record['value']):.4g}"
+            if rest:
+                text = f"{label(rest)}: {text}"
+            cells.setdefault(name, {}).setdefault(corner, []).append(text)
+            sources.setdefault(name, set()).add(record["netlist"])
+
+    print("| Row | Limit | tt | ss_cold | ff_hot | From |")
+    print("|---|---|---|---|---|---|")
+    for row in rows():
+        name = row["name"]
+        values = cells.get(name, {})
+        named = row.get("corners", CORNERS)
+        columns = ["; ".join(values.get(corner, [])) or ("no figure" if corner in named else "not run")
+                   for corner in CORNERS]
+        source = ", ".join(sorted(sources.get(name, []))) or "not run"
+        print(f"| {name} | {limit(row)} | " + " | ".join(columns) + f" | {source} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
