@@ -1,0 +1,143 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  Faults found in the plan and their coverage
+   ----------------------------------------------------------------------------
+
+=====================
+Taflo design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work, by reading the specification and
+the plan. Each finding below has a failing case, a severity, the fix taken
+and the test or run that covers it in this project. Rows named in the last
+column are rows of ``signoff/taflo.toml``. A run marked as later belongs to a
+part that is not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 0
+     - Any series or parallel mix of high-poly and generic-poly resistance
+       rises by at least 2.2 % from 27 to 70 °C, so the frequency falls by
+       as much.
+     - Blocks the frequency after trim
+     - R_EFF = R_H − M·R_G, with R_G under the bottom plate of C and C_H,
+       and k = M·R_G/R_H set by simulation.
+     - Bench ``core_tc`` at every corner (rows ``reff_drift_cold`` and
+       ``reff_drift_hot``), and ``f_trimmed`` at 0 and 70 °C.
+   * - 1
+     - With C_H returned to ground, charge sharing passes through R_G and
+       moves only 0.28 of the error per update, which costs phase margin.
+     - Blocks the step overshoot row
+     - C_H returns to node B, so sharing passes only the transfer switch.
+     - Bench ``converter`` at 1.62 and 1.98 V (row ``converter_share``), and
+       ``step_overshoot`` at codes 2, 30 and 57.
+   * - 2
+     - Make-before-break at the end of charge shorts C through both steering
+       switches, and the loss moves with the supply.
+     - Degrades the frequency after trim
+     - Break-before-make at the end of charge, make-before-break only at its
+       start.
+     - Bench ``converter`` at 1.62 and 1.98 V (row ``converter_supply``,
+       the change of charge per window between the two), and
+       ``f_trimmed`` at both supply ends.
+   * - 3
+     - A phase decode gated by the first half of CLK re-asserts TRANSFER and
+       RESET for a clock-to-Q at state changes.
+     - Risk to the frequency after trim
+     - TRANSFER and RESET gated by CLK high. The counter moves only inside
+       CLK_B, a phase that never overlaps CLK, so the end of RESET and the
+       start of CHARGE are two ring stage delays apart.
+     - Bench ``divider`` at every corner (row ``divider_gap``).
+   * - 4
+     - A precharge switch on C_H leaks about 1 nA at ff and 70 °C, 1 % of
+       frequency.
+     - Blocks the frequency after trim at ff_hot
+     - No precharge. The floor current keeps the ring running and the loop
+       has one equilibrium.
+     - Bench ``lock`` from C_H empty (row ``lock_time``) and from C_H at VDD
+       (row ``lock_from_full_hold``).
+   * - 5
+     - A model fitted only at 1.8 V and 27 °C misses the drift of the mirror,
+       offset, timing and injection.
+     - Likely blocks model agreement
+     - The model's prediction at a point uses block benches at that point's
+       supply and temperature.
+     - Row ``model_agreement`` from bench ``trimmed``, which runs the core's
+       block bench at the point. The fitted model is later.
+   * - 6
+     - The transistor corner moves the poly width and so k, which brings back
+       a first-order temperature coefficient with narrow strips.
+     - Degrades the frequency after trim
+     - R_H at least 1.41 µm wide and R_G at least 1.0 µm wide.
+     - Bench ``core_tc`` at every corner, and ``f_trimmed`` at 0 and 70 °C.
+   * - 7
+     - The locked corners did not reach the ends of the trim range.
+     - Blocks the trim search and the frequency after trim
+     - Locked corners ss with low passives and ff with high passives, wide
+       strips, R_BASE and k set from all ten corner combinations.
+     - ``f_trimmed`` at ss_cold and ff_hot. The ten combinations were run
+       once on the core's block bench while it was designed (ff with high
+       passives needs code 0.65, ss with low passives code 61.5). The trim
+       search row is later.
+   * - 8
+     - The loop gain moves 0.5 to 2.3 times, and the step was tested at one
+       code.
+     - Risk to the step rows
+     - Step rows at codes 2, 30 and 57 at every corner, constant-gm input
+       bias, degenerated V-to-I and a zero resistor.
+     - ``step_overshoot`` and ``step_settle`` at codes 2, 30 and 57.
+
+2. Second reading
+=================
+
+A second reading of the plan gave two more cases. The table below gives
+their outcome in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - The search runs at each power-up at whatever supply and temperature
+       the die has, while ``f_trimmed`` holds the code picked at 1.8 V and
+       27 °C. A die within the plan's ±1.9 % of drift, trimmed cold and run
+       hot, can leave ±3 %.
+     - Blocks the ±3 % requirement after a power-up away from 27 °C
+     - Bound the drift at one code across every supply and temperature
+       point, 27 °C included, so that the highest over the lowest
+       frequency is at most 1.02 at every corner, and budget the drift to
+       it.
+     - Not built. The row needs a bench that runs the loop at all five
+       points of a corner in one run, and comes with the search. Listed in
+       ``signoff/pending`` (``trim_spread``). The drift figures of
+       ``trimmed`` from the first CI run span −0.71 % to +0.21 %.
+   * - 10
+     - The trim leaves about 0.2 % of reach at the end corners, so a 1 %
+       mirror mismatch at the end of the range is not trimmed out.
+     - Blocks the trim search at the end corners under mismatch
+     - Trim ratio raised to 1.913 (steps of 0.995 % of the range centre,
+       from 69 base strips and 63 trim strips in each string). Mismatch
+       runs of the search at both end corners come with the search.
+     - Still open. The ten corner combinations need codes 0.65 to 61.5 by
+       the design equation on the core's block bench, so 1.5 codes of
+       margin remain at the low-passive end and 0.65 at the high-passive
+       end. Three samples of ``core_values`` under mismatch at tt show a
+       mirror ratio sigma of 0.58 % and an op-amp offset sigma of 2.9 mV,
+       each worth about 1.4 % of frequency, so three sigma does not fit.
+       The mismatch runs of the search are not built. Both are listed in
+       ``signoff/pending`` (``search_end_mismatch``).

@@ -1,0 +1,197 @@
+..
+   ----------------------------------------------------------------------------
+   failures.rst  Design failures met, with cause and fix
+   ----------------------------------------------------------------------------
+
+=======================
+Taflo design failures
+=======================
+
+Each failure below was met in simulation of the schematics while the first
+cut was designed. The section gives the block, what was seen, its cause and
+the fix that was kept.
+
+1. Reference
+============
+
+1.1 Slow settling of the bias lines
+-----------------------------------
+
+With a single diode-connected PBIAS unit and a 1.9 MΩ cascode resistor the
+reference took 16 to 28 µs to settle. The resistor's 1.2 pF to substrate
+and the core's gate load on a 2 MΩ node made a pole at 5.7 µs. Two diode
+units through 0.95 MΩ and a narrow left branch bring the pole to about 2 µs
+and the settling to 6 to 10 µs.
+
+1.2 Late start of the cascodes
+------------------------------
+
+The start-up kick pulled PBIAS alone, so the cascodes stayed off while
+PCASC followed slowly through the cascode resistor. The kick now pulls both
+lines.
+
+1.3 A weak start-up injector
+----------------------------
+
+A weaker PBIAS injector (L = 20 µm) failed the first operating point at
+ss_cold with a time step too small. That variant was dropped.
+
+2. Amplifier
+============
+
+2.1 Overshoot on large steps
+----------------------------
+
+With the second stage at the tail current (100 nA) its gate node fell to VSS
+on large input steps and OUT overshot by 40 %. The second stage now runs at
+1.5 times the tail current (150 nA).
+
+3. Core
+=======
+
+3.1 R_H read low at code 63 with high passives
+-----------------------------------------------
+
+The hold-source current settles through the strips' substrate capacitance
+with a time constant of about 1 µs, and a 6 µs level left 0.4 % of the step
+in the reading. Each level of ``core_values`` is now held for 16 µs.
+
+3.2 Node B too soft without strip capacitance
+---------------------------------------------
+
+The kit's generic-poly model has no capacitance to substrate, so node B
+jumped ±15 mV at every switch edge. An estimate of the strip capacitance
+(17.9 fF at each end of every R_G strip) is part of the schematic until the
+layout is extracted, and B now moves ±3 mV.
+
+3.3 Charge lost while both steering switches conduct
+----------------------------------------------------
+
+While CHARGE and CHARGE_B overlap, C fills only to I_F times the B switch's
+resistance and the rest of I_F goes to B, about 0.18 % of charge per
+nanosecond of overlap. A weaker B switch (L = 0.5 µm) made the loss larger
+(−0.47 % against −0.27 %) through its own channel charge and was dropped.
+The divider keeps the overlap between 0.6 and 1.2 ns over the corners
+(``make_ns`` of its bench).
+
+4. Oscillator
+=============
+
+4.1 Crowbar current in the output restorer
+------------------------------------------
+
+A starved inverter followed by an inverter or a NAND, and later a Schmitt
+trigger with starved feedback, drew 0.3 to 1 µA of crowbar current at
+ff_hot, and the Schmitt trigger sat in a static fight. A Muller C-element on
+RING1 and RING4 with a starved keeper replaced them. Each of its switching
+events is started by one slow ring node while the other holds the opposite
+stack off.
+
+4.2 Mirror ratio three times off
+--------------------------------
+
+A single W = 6 µm PMOS diode against W = 1 µm starving devices gave a
+ratio three times off through the narrow-width effect. The mirror is made
+of repeated units of one width.
+
+4.3 Floor too close to the range
+--------------------------------
+
+With a 1:1 mirror the floor frequency reached 2.4 MHz at ss_cold, too close
+to the 2.5 MHz bottom of the range. The V-to-I branch now carries twice the
+stage current.
+
+4.4 Short first clock pulse
+---------------------------
+
+An enable switch at the V-to-I drain dumped charge onto the PMOS diode node
+at enable and gave a 36 ns first clock pulse at ff_hot. Pull-ups on the bias
+lines made start-up slow instead. The switches now sit at the resistor's
+foot and at the floor unit's drain, with no pull-ups.
+
+5. Divider
+==========
+
+5.1 Counter steps lost in the closed loop
+-----------------------------------------
+
+With CLK_B made from CLK by an inverter, the master-slave flops on the
+falling edge of CLK lost or doubled states in the closed loop: the charge
+window held three or five cycles in a third of the converter periods at
+tt, and the loop never locked. Both latches of a flop were open for an
+inverter delay at each clock edge, and ngspice's time steps of 1 to 5 ns
+spanned that overlap. Weak keepers, and a local non-overlap generator with
+gaps of a few gate delays, still failed at steps of 2 to 5 ns. The
+oscillator now makes two non-overlapping phases from its ring taps (CLK
+and CLK_B, each about 30 % of a period, with gaps of two stage delays or
+about 50 ns), and the flops are clocked inverters that store on their
+output nodes with no keeper.
+
+5.2 Trapezoidal ringing on the flop nodes
+-----------------------------------------
+
+With the trapezoidal rule every node of the flops rang from step to step
+after each clock edge, and a latch settled to the wrong state when a step
+spanned the edge. The loop benches use Gear integration.
+
+5.3 Divider state at time zero
+------------------------------
+
+A bench whose clock ran before EN rose left the slave node of each flop at
+an arbitrary value from the operating point, because the slave is open only
+while CLK_B is high. A second clear transistor pulls the slave node low
+while EN is low, so the clear no longer depends on the clock.
+
+6. Loop benches
+===============
+
+6.1 Frequency error and noise from coarse time steps
+----------------------------------------------------
+
+With the default charge tolerance (10 fC) a time step spanned the switch
+edges of the converter. The locked frequency came out 0.25 % high and the
+frequency of single converter periods scattered by 0.15 %. A charge
+tolerance of 1 fC in the lock bench and 0.1 fC in the step bench, where
+the band of 1 % of a four-code step is 0.04 % of frequency, brings the
+scatter to under 0.02 % and the error under 0.03 %.
+
+6.2 Output edges between time points
+------------------------------------
+
+The output's sub-ns edges fall between time points, so a converter period
+timed on OUT scattered by 0.08 %. The step bench times periods on the first
+ring node, whose 20 ns edges are resolved, with 0.3 V of hysteresis against
+kicks near the threshold.
+
+6.3 Mismatch draws of the calibration bench
+-------------------------------------------
+
+Under mismatch the code picked from the core's block bench gave 3.71 to
+4.09 MHz in the loop, because the block bench drew the mismatch of its own
+load transistors before the core, so its core differed from the core in
+the loop. The block bench now places the reference and the core first, in
+the order of the macro.
+
+7. Benches
+==========
+
+7.1 Measure lines taken as figures
+----------------------------------
+
+ngspice's ``meas`` prints ``name = value`` lines, which signoff reads as
+figures. The block benches sample the waveforms with ``let`` on a
+linearized grid, or send ``meas`` output to ``/dev/null``.
+
+7.2 Ringing of ammeter currents
+-------------------------------
+
+The trapezoidal method made the ammeter currents of the reference bench ring
+at every time step after the EN edge, so the enable time read 97 µs. The
+bench uses the gear method.
+
+7.3 Bias stand-in disturbed by the hold steps
+---------------------------------------------
+
+An ideal-source stand-in for the reference read R_H 0.06 % low, because the
+test steps disturbed its bias. With the real reference the two-point R_H
+agrees with a DC check to 1e-4.
