@@ -10,11 +10,12 @@ Taflo design review
 1. Findings
 ===========
 
-The plan was reviewed before design work, by reading the specification and
-the plan. Each finding below has a failing case, a severity, the fix taken
-and the test or run that covers it in this project. Rows named in the last
-column are rows of ``signoff/taflo.toml``. A run marked as later belongs to a
-part that is not built yet and is listed in ``signoff/pending``.
+The findings below are faults found in the plan before design work, by
+reading the specification and the plan. Each finding has a failing case, a
+severity, the fix taken and the test or run that covers it in this project.
+Rows named in the last column are rows of ``signoff/taflo.toml``. A run
+marked as later belongs to a part that is not built yet and is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +126,9 @@ their outcome in this project.
      - Not built. The row needs a bench that runs the loop at all five
        points of a corner in one run, and comes with the search. Listed in
        ``signoff/pending`` (``trim_spread``). The drift figures of
-       ``trimmed`` from the first CI run span −0.71 % to +0.21 %.
+       ``trimmed`` from the CI run of the schematic span −0.71 % to
+       +0.21 %, so the highest over the lowest frequency at one code is
+       at most 1.0072 in any one corner (ff_hot).
    * - 10
      - The trim leaves about 0.2 % of reach at the end corners, so a 1 %
        mirror mismatch at the end of the range is not trimmed out.

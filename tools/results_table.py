@@ -8,8 +8,9 @@
 Rows follow the order of signoff/taflo.limits.toml and then
 signoff/taflo.toml. Each cell lists the values of one corner, with the
 supply, temperature or code of each point where a row has several. A
-corner that a row does not name reads "not run"; a named corner with no
-value in the run reads "no figure".
+corner that a row does not name reads "not run", and so do the corners
+other than tt of a mismatch row. A named corner with no value in the run
+reads "no figure".
 """
 
 import csv
@@ -69,16 +70,17 @@ def main(argv):
             cells.setdefault(name, {}).setdefault(corner, []).append(text)
             sources.setdefault(name, set()).add(record["netlist"])
 
-    print("| Row | Limit | tt | ss_cold | ff_hot | From |")
-    print("|---|---|---|---|---|---|")
+    print("| Row | Limit | tt | ss_cold | ff_hot | From | Bench |")
+    print("|---|---|---|---|---|---|---|")
     for row in rows():
         name = row["name"]
         values = cells.get(name, {})
-        named = row.get("corners", CORNERS)
+        named = row.get("corners", ["tt"] if "samples" in row else CORNERS)
         columns = ["; ".join(values.get(corner, [])) or ("no figure" if corner in named else "not run")
                    for corner in CORNERS]
         source = ", ".join(sorted(sources.get(name, []))) or "not run"
-        print(f"| {name} | {limit(row)} | " + " | ".join(columns) + f" | {source} |")
+        bench = row.get("figure", "").partition(".")[0] or "none"
+        print(f"| {name} | {limit(row)} | " + " | ".join(columns) + f" | {source} | {bench} |")
     return 0
 
 

@@ -63,14 +63,69 @@ The blocks and their ports are listed below.
 
 The macro `taflo` has the pins VDD, VSS, EN, CODE5 to CODE0 and OUT. A
 higher code gives a higher R_EFF and so a lower frequency. The nominal
-code is 22, which gives 4.000 MHz by the design equation at the typical
-corner. CLK and CLK_B are two non-overlapping phases taken from the ring's
+code is 22, which gives 4.000 MHz by the design equation on the core's
+block bench `core_values` at the typical corner. CLK and CLK_B are two non-overlapping phases taken from the ring's
 taps, each about 30 % of a period with gaps of two stage delays, and the
 divider's state moves only inside CLK_B.
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from one run of `make test` in CI on a clean
+clone, which ran `signoff run signoff/taflo.toml` on commit f2c4d6b. All
+figures come from the schematic, simulated in ngspice on the kit's models
+with no layout extracted. No figure comes from a model or from an extracted
+layout yet. The run ended in SIGNOFF OPEN, because every row that failed is
+on the list of open items.
+
+### 2.1 Rows met
+
+The table below lists each row of the specification and of the project,
+its limit and its figure at each corner, with the bench that made it. A
+row's corners are those that its limit names. The mismatch row runs its
+three samples at tt alone.
+
+| Row | Limit | tt | ss_cold | ff_hot | From | Bench |
+|---|---|---|---|---|---|---|
+| f_trimmed | ≥ 3.88 MHz, ≤ 4.12 MHz | 0 °C 1.62 V: 3.98; 0 °C 1.98 V: 3.987; 70 °C 1.62 V: 3.968; 70 °C 1.98 V: 3.978 | 0 °C 1.62 V: 3.996; 0 °C 1.98 V: 3.992; 70 °C 1.62 V: 4; 70 °C 1.98 V: 4.016 | 0 °C 1.62 V: 3.959; 0 °C 1.98 V: 3.947; 70 °C 1.62 V: 3.961; 70 °C 1.98 V: 3.942 | schematic | trimmed |
+| f_trimmed_mismatch | ≥ 3.88 MHz, ≤ 4.12 MHz | 0 °C sample 1: 4.005; 0 °C sample 2: 3.949; 0 °C sample 3: 4.003; 70 °C sample 1: 4.008; 70 °C sample 2: 3.985; 70 °C sample 3: 3.978 | not run | not run | schematic | trimmed |
+| trim_search | ≥ 3.96 MHz, ≤ 4.04 MHz | no figure | no figure | no figure | not run | model |
+| lock_time | ≤ 100 us | 22.53 | 27.57 | 32.27 | schematic | lock |
+| step_overshoot | ≤ 25 % | code 2: 0.1294; code 30: 0.2336; code 57: 1.157 | code 2: 0.1506; code 30: 0.285; code 57: 0.6109 | code 2: 0.3232; code 30: 0.2514; code 57: 0.4625 | schematic | step |
+| step_settle | ≤ 50 us | code 2: 34.49; code 30: 19.47; code 57: 20.23 | code 2: 31.28; code 30: 16.61; code 57: 14.71 | code 2: 40.9; code 30: 26.53; code 57: 28.21 | schematic | step |
+| power | ≤ 12 uW | 4.974 | not run | not run | schematic | lock |
+| model_agreement | ≤ 0.5 % | 0 °C 1.62 V: 0.293; 0 °C 1.98 V: 0.1457; 70 °C 1.62 V: 0.5858; 70 °C 1.98 V: 0.3651 | 0 °C 1.62 V: 0.04985; 0 °C 1.98 V: 0.2076; 70 °C 1.62 V: 0.3999; 70 °C 1.98 V: 0.0508 | 0 °C 1.62 V: 0.3829; 0 °C 1.98 V: 0.7406; 70 °C 1.62 V: 0.2097; 70 °C 1.98 V: 0.7632 | schematic | trimmed |
+| drift_stretch | ≥ -1 %, ≤ 1 % (stretch) | 0 °C 1.62 V: -0.2649; 0 °C 1.98 V: -0.08697; 70 °C 1.62 V: -0.5848; 70 °C 1.98 V: -0.3286 | 0 °C 1.62 V: -0.2771; 0 °C 1.98 V: -0.3937; 70 °C 1.62 V: -0.1946; 70 °C 1.98 V: 0.2072 | 0 °C 1.62 V: -0.2656; 0 °C 1.98 V: -0.5808; 70 °C 1.62 V: -0.2083; 70 °C 1.98 V: -0.7115 | schematic | trimmed |
+| power_stretch | ≤ 6 uW (stretch) | 4.974 | not run | not run | schematic | lock |
+| function_typical | ≥ 3.88 MHz, ≤ 4.12 MHz | 3.988 | not run | not run | schematic | lock |
+| amplifier_stability | ≥ 60 deg | 129.7 | 123.7 | 137.6 | schematic | amplifier |
+| reference_startup | ≤ 50 us | ramp 1 µs: 9.411; ramp 1 ms: 0 | ramp 1 µs: 6.836; ramp 1 ms: 0 | ramp 1 µs: 12.33; ramp 1 ms: 0 | schematic | startup |
+| logic_bench | ≤ 0 | no figure | not run | not run | not run | logic |
+| logic_reset | ≤ 0 | no figure | not run | not run | not run | logic |
+| logic_setup_slack | ≥ 0 ns | no figure | not run | not run | not run | flow |
+| logic_hold_slack | ≥ 0 ns | no figure | not run | not run | not run | flow |
+| logic_routing | ≤ 0 | no figure | not run | not run | not run | flow |
+| lock_from_full_hold | ≤ 100 us | hold 1: 17.27 | hold 1: 27.48 | hold 1: 27.75 | schematic | lock |
+| reff_drift_cold | ≥ -0.55 %, ≤ 0.55 % | 0.1917 | 0.3671 | 0.1633 | schematic | core_tc |
+| reff_drift_hot | ≥ -0.55 %, ≤ 0.55 % | 0.2107 | -0.05147 | 0.2539 | schematic | core_tc |
+| converter_share | ≥ 0.6 | 0.6595 | 0.6591 | 0.6596 | schematic | converter |
+| converter_supply | ≥ -0.3 %, ≤ 0.3 % | 0.02668 | -0.003692 | 0.004271 | schematic | converter |
+| divider_gap | ≥ 1 ns | 50.12 | 50.28 | 50.07 | schematic | divider |
+| oscillator_low_reach | ≤ 2.5 MHz | 1.165 | 1.728 | 0.8342 | schematic | oscillator |
+| oscillator_high_reach | ≥ 7.5 MHz | 9.787 | 11.06 | 7.584 | schematic | oscillator |
+| reference_enable | ≤ 20 us | 8.081 | 6.41 | 9.784 | schematic | reference |
+
+Of the 25 rows that gate, 18 are met. The stretch rows drift_stretch and
+power_stretch are met and gate nothing. A `reference_startup` figure of 0
+after the 1 ms ramp means that the reference level was already within 5 %
+of its final value when the ramp ended.
+
+### 2.2 Rows not met
+
+Seven rows are not met. `model_agreement` reaches 0.76 % at ff_hot, 70 °C
+and 1.98 V against a limit of 0.5 %, because the design equation with the
+op-amp offset still stands in for the fitted model. The six others have no
+bench yet. These are `trim_search`, which needs the model and its search,
+and the five `logic_` rows, which need the search logic and its flow.
 
 ## 3. Use
 
@@ -101,4 +156,23 @@ example `make step CORNER=ff_hot`.
 
 ## 4. Open items
 
-OPEN
+The run's list of open items is `signoff/pending`, which `make test` prints
+at its end. Beside the rows of section 2.2 it names the parts of the
+specification that are not built yet. These are listed below.
+
+| Part | State |
+|---|---|
+| model | Python model of frequency error against supply, temperature and code, with its search, not built |
+| search logic | SystemVerilog start-up search with its bench and reset test, not built |
+| flow | stock OpenROAD flow of the search logic, not built |
+| core layout | drawn core and its extracted runs, not built |
+| planted faults | two circuit faults, one layout fault and one logic fault, not built |
+| trim spread | project row bounding highest over lowest frequency at one code to 1.02, not built |
+| end-corner mismatch | trim margin of 0.65 and 1.5 codes against about four codes of three-sigma mismatch, still open |
+| crossings | shortest block benches at the crossed process and passive corners, not run in CI |
+
+The CI run took 34 minutes on 8 cores, of which `signoff run` took
+2029 s. What it did not run is listed above, together with the rows with no
+bench in section 2.2. Design failures met so far, with cause and fix, are
+in `doc/failures.rst`. The project's table of the design review is
+`doc/design_review.rst`.
