@@ -38,8 +38,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(out) v(mark) v(x1.xoscillator.ring1) v(x1.ctrl)
+save v(mark) v(x1.xoscillator.ring1)
 tran 1n $&tstop 0 20n
-wrdata step.dat v(out) v(mark) v(x1.xoscillator.ring1) v(x1.ctrl)
+wrdata step.dat v(mark) v(x1.xoscillator.ring1)
 .endc
 .end

@@ -24,7 +24,7 @@ import sys
 
 from taflo import measure, post, waveform
 
-N = 4                      # VCO cycles per converter period
+N = post.CYCLES             # VCO cycles per converter period
 TARGET = 4.0e6
 TRIM_CODES = 64
 REFERENCE_VDD = 1.8
@@ -124,9 +124,11 @@ def pick_code(corner):
         return {name: low[name] + share * (high[name] - low[name]) for name in low}
 
     guess = min(range(TRIM_CODES), key=lambda code: abs(equation(at(code)) - TARGET))
+    known = {0: low, TRIM_CODES - 1: high}
     candidates = {}
     for code in range(max(guess - 1, 0), min(guess + 2, TRIM_CODES)):
-        candidates[code] = equation(core_values(corner, code, REFERENCE_VDD, REFERENCE_TEMP))
+        values = known[code] if code in known else core_values(corner, code, REFERENCE_VDD, REFERENCE_TEMP)
+        candidates[code] = equation(values)
     return min(candidates, key=lambda code: abs(candidates[code] - TARGET))
 
 

@@ -7,9 +7,10 @@
 
 Rows follow the order of signoff/taflo.limits.toml and then
 signoff/taflo.toml. Each cell lists the values of one corner, with the
-supply, temperature or code of each point where a row has several. A
-corner that a row does not name reads "not run", and so do the corners
-other than tt of a mismatch row. A named corner with no value in the run
+supply, temperature or code of each point where a row has several. Columns
+are the corners of the limits file in its order. A corner that a row does
+not name reads "not run", and so do the corners other than the first
+(typical) of a mismatch row. A named corner with no value in the run
 reads "no figure".
 """
 
@@ -18,18 +19,19 @@ import re
 import sys
 import tomllib
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
 CONFIGS = ["signoff/taflo.limits.toml", "signoff/taflo.toml"]
 POINT = re.compile(r"^(?P<corner>[a-z_]+?)(?: (?P<rest>.*))?$")
 
 
-def rows():
-    """Specification rows in file order, with their limits."""
-    found = []
+def load():
+    """Corner names and specification rows in file order, with their limits."""
+    corners, found = [], []
     for path in CONFIGS:
         with open(path, "rb") as config:
-            found += tomllib.load(config).get("spec", [])
-    return found
+            settings = tomllib.load(config)
+        corners += [corner["name"] for corner in settings.get("corner", [])]
+        found += settings.get("spec", [])
+    return corners, found
 
 
 def limit(row):
@@ -70,14 +72,15 @@ def main(argv):
             cells.setdefault(name, {}).setdefault(corner, []).append(text)
             sources.setdefault(name, set()).add(record["netlist"])
 
-    print("| Row | Limit | tt | ss_cold | ff_hot | From | Bench |")
-    print("|---|---|---|---|---|---|---|")
-    for row in rows():
+    corners, rows = load()
+    print("| Row | Limit | " + " | ".join(corners) + " | From | Bench |")
+    print("|---|---|" + "---|" * len(corners) + "---|---|")
+    for row in rows:
         name = row["name"]
         values = cells.get(name, {})
-        named = row.get("corners", ["tt"] if "samples" in row else CORNERS)
+        named = row.get("corners", corners[:1] if "samples" in row else corners)
         columns = ["; ".join(values.get(corner, [])) or ("no figure" if corner in named else "not run")
-                   for corner in CORNERS]
+                   for corner in corners]
         source = ", ".join(sorted(sources.get(name, []))) or "not run"
         bench = row.get("figure", "").partition(".")[0] or "none"
         print(f"| {name} | {limit(row)} | " + " | ".join(columns) + f" | {source} | {bench} |")
