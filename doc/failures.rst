@@ -9,7 +9,8 @@ Taflo design failures
 
 Each failure below was met in simulation of the schematics while the first
 cut was designed. The section gives the block, what was seen, its cause and
-the fix that was kept.
+the fix that was kept. Its figures come from those development runs of the
+schematic in ngspice, not from the CI run, which does not make them again.
 
 1. Reference
 ============
@@ -151,9 +152,11 @@ while EN is low, so the clear no longer depends on the clock.
 With the default charge tolerance (10 fC) a time step spanned the switch
 edges of the converter. The locked frequency came out 0.25 % high and the
 frequency of single converter periods scattered by 0.15 %. A charge
-tolerance of 1 fC in the lock bench and 0.1 fC in the step bench, where
-the band of 1 % of a four-code step is 0.04 % of frequency, brings the
-scatter to under 0.02 % and the error under 0.03 %.
+tolerance of 1 fC in the lock bench brings the error under 0.03 %. The
+step bench's band of 1 % of a four-code step is 0.025 to 0.1 % of
+frequency. At 0.1 fC the period noise at ff_hot still crossed that band at
+codes 30 and 57, and their settling could not be read. The step bench now
+uses 0.01 fC, which brings the noise at ff_hot to about 0.007 %.
 
 6.2 Output edges between time points
 ------------------------------------

@@ -71,7 +71,7 @@ divider's state moves only inside CLK_B.
 ## 2. Results
 
 Every figure below comes from one run of `make test` in CI on a clean
-clone, which ran `signoff run signoff/taflo.toml` on commit f2c4d6b. All
+clone, which ran `signoff run signoff/taflo.toml` on commit 0af10c3. All
 figures come from the schematic, simulated in ngspice on the kit's models
 with no layout extracted. No figure comes from a model or from an extracted
 layout yet. The run ended in SIGNOFF OPEN, because every row that failed is
@@ -172,7 +172,7 @@ specification that are not built yet. These are listed below.
 | crossings | shortest block benches at the crossed process and passive corners, not run in CI |
 
 The CI run took 34 minutes on 8 cores, of which `signoff run` took
-2029 s. What it did not run is listed above, together with the rows with no
+2023 s. What it did not run is listed above, together with the rows with no
 bench in section 2.2. Design failures met so far, with cause and fix, are
 in `doc/failures.rst`. The project's table of the design review is
 `doc/design_review.rst`.
