@@ -48,15 +48,26 @@ Ven_divider EN_DIVIDER_DRIVE 0 PWL(0 0 0.5u 0 0.501u {vdd})
 Ren_divider EN_DIVIDER_DRIVE EN_DIVIDER 10k
 
 * Phases from the divider, with the wire loads between the blocks
-xdivider VDD 0 EN_DIVIDER CLK CLK_B CHARGE CHARGE_B TRANSFER RESET divider
+xdivider VDD 0 EN_DIVIDER CLK CLK_B CHARGE CHARGE_B TRANSFER RESET CHOP CHOP_B
++ SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 divider
 Cwire_charge   CHARGE   0 8f
 Cwire_charge_b CHARGE_B 0 8f
 Cwire_transfer TRANSFER 0 8f
 Cwire_reset    RESET    0 8f
+Cwire_select_ref1  SELECT_REF1  0 8f
+Cwire_select_ref2  SELECT_REF2  0 8f
+Cwire_select_ref3  SELECT_REF3  0 8f
+Cwire_select_feed1 SELECT_FEED1 0 8f
+Cwire_select_feed2 SELECT_FEED2 0 8f
+Cwire_select_feed3 SELECT_FEED3 0 8f
+* Chopper load, four switch gates of the amplifier and the route
+Cload_chop   CHOP   0 8f
+Cload_chop_b CHOP_B 0 8f
 
 * Device under test
 xcore VDD 0 PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ CHARGE CHARGE_B TRANSFER RESET VREF VFVC core
++ CHARGE CHARGE_B TRANSFER RESET SELECT_REF1 SELECT_REF2 SELECT_REF3
++ SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC core
 
 * Op-amp input loads, PMOS gates of about 20 fF
 XLOAD_VFVC VDD VFVC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -37,9 +37,18 @@ Rtransfer TRANSFER_DRIVE TRANSFER 10k
 Rcharge   CHARGE_DRIVE   CHARGE   10k
 Rcharge_b CHARGE_B_DRIVE CHARGE_B 10k
 
+* Pair selection, static, pair 1 to VREF
+Rselect_ref1  VDD SELECT_REF1  10k
+Rselect_ref2  0   SELECT_REF2  10k
+Rselect_ref3  0   SELECT_REF3  10k
+Rselect_feed1 0   SELECT_FEED1 10k
+Rselect_feed2 VDD SELECT_FEED2 10k
+Rselect_feed3 VDD SELECT_FEED3 10k
+
 * Device under test
 xcore VDD 0 PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ CHARGE CHARGE_B TRANSFER RESET VREF VFVC core
++ CHARGE CHARGE_B TRANSFER RESET SELECT_REF1 SELECT_REF2 SELECT_REF3
++ SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC core
 
 * Test sources
 * VREF held at 0.45 V and 0.55 V, 200 nA stepped into VFVC

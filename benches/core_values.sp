@@ -3,17 +3,25 @@ Taflo core values for the design equation
 * core_values.sp  Design-equation values of the core at one code
 * ----------------------------------------------------------------------------
 *
-* One transient with static phases, in three parts:
-*   0 to 20 us   RESET, TRANSFER and CHARGE_B high, VREF held by a source at
-*                two levels and a current stepped into VFVC, for R_H, I_R,
-*                R_G and I_F from two points each
-*   22 to 23 us  one charge window on C alone, for C from the ramp slope
-*   23 to 24 us  one charge window on C and C_H together, for C_H
+* One transient with static phases, in four parts:
+*   0 to 20 us   pair 1 on VREF, RESET, TRANSFER and CHARGE_B high, VREF
+*                held by a source at two levels and a current stepped into
+*                VFVC, for R_H, I_R, R_G and I_F from two points each
+*   20 to 28 us  pairs 2 and 3 on VREF in turn, VREF and the test current
+*                held, for I_R and I_F of each rotation state
+*   30 to 31 us  one charge window on C alone, for C from the ramp slope
+*   31 to 32 us  one charge window on C and C_H together, for C_H
+* The loop sees the mean currents over the three rotation states, so
+* m_ratio is mean I_F over mean I_R, and m_static_ratio is that of pair 1
+* alone, as a die without rotation would have it.
 * R_G is read at node B, so the transfer and reset switches that carry the
 * test current do not add to it. The amplifier runs alongside as a follower
-* for its input offset. Beside the design-equation values it prints vref_v
-* and vb_v (unforced VREF and B) and switch_h_pct and switch_g_pct (drop on
-* the conducting bypass switches, share of each string).
+* at VREF's level, chopped to its other phase at 20 us, for its input
+* offset in both phases. The loop sees the mean of the two (offset_mv),
+* and offset_static_mv is that of the first phase alone.
+* Beside the design-equation values it prints vref_v and vb_v (unforced
+* VREF and B) and switch_h_pct and switch_g_pct (drop on the conducting
+* bypass switches, share of each string).
 
 .include $ROOT/benches/code_drive.spice
 
@@ -34,33 +42,53 @@ xcode CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD code_drive first={code} second={co
 
 * Phases, 1 ns edges through 10 kOhm
 * CHARGE_B is CHARGE inverted and delayed by 2 ns.
-Vreset    RESET_DRIVE    0 PWL(0 {vdd} 22u {vdd} 22.001u 0)
-Vtransfer TRANSFER_DRIVE 0 PWL(0 {vdd} 22u {vdd} 22.001u 0 23.1u 0 23.101u {vdd})
-Vcharge   CHARGE_DRIVE   0 PWL(0 0 22.5u 0 22.501u {vdd} 23u {vdd} 23.001u 0
-+                              23.5u 0 23.501u {vdd} 24u {vdd} 24.001u 0)
-Vcharge_b CHARGE_B_DRIVE 0 PWL(0 {vdd} 22.502u {vdd} 22.503u 0 23.002u 0 23.003u {vdd}
-+                              23.502u {vdd} 23.503u 0 24.002u 0 24.003u {vdd})
+Vreset    RESET_DRIVE    0 PWL(0 {vdd} 30u {vdd} 30.001u 0)
+Vtransfer TRANSFER_DRIVE 0 PWL(0 {vdd} 30u {vdd} 30.001u 0 31.1u 0 31.101u {vdd})
+Vcharge   CHARGE_DRIVE   0 PWL(0 0 30.5u 0 30.501u {vdd} 31u {vdd} 31.001u 0
++                              31.5u 0 31.501u {vdd} 32u {vdd} 32.001u 0)
+Vcharge_b CHARGE_B_DRIVE 0 PWL(0 {vdd} 30.502u {vdd} 30.503u 0 31.002u 0 31.003u {vdd}
++                              31.502u {vdd} 31.503u 0 32.002u 0 32.003u {vdd})
 Rreset    RESET_DRIVE    RESET    10k
 Rtransfer TRANSFER_DRIVE TRANSFER 10k
 Rcharge   CHARGE_DRIVE   CHARGE   10k
 Rcharge_b CHARGE_B_DRIVE CHARGE_B 10k
 
+* Pair selection, pair 1 then 2 then 3 on VREF, 3 ns break-before-make
+Vref1  REF1_DRIVE  0 PWL(0 {vdd} 20u {vdd} 20.001u 0)
+Vfeed1 FEED1_DRIVE 0 PWL(0 0 20.003u 0 20.004u {vdd})
+Vref2  REF2_DRIVE  0 PWL(0 0 20.003u 0 20.004u {vdd} 24u {vdd} 24.001u 0)
+Vfeed2 FEED2_DRIVE 0 PWL(0 {vdd} 20u {vdd} 20.001u 0 24.003u 0 24.004u {vdd})
+Vref3  REF3_DRIVE  0 PWL(0 0 24.003u 0 24.004u {vdd})
+Vfeed3 FEED3_DRIVE 0 PWL(0 {vdd} 24u {vdd} 24.001u 0)
+Rref1  REF1_DRIVE  SELECT_REF1  10k
+Rfeed1 FEED1_DRIVE SELECT_FEED1 10k
+Rref2  REF2_DRIVE  SELECT_REF2  10k
+Rfeed2 FEED2_DRIVE SELECT_FEED2 10k
+Rref3  REF3_DRIVE  SELECT_REF3  10k
+Rfeed3 FEED3_DRIVE SELECT_FEED3 10k
+
 * Device under test
 xcore VDD 0 PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ CHARGE CHARGE_B TRANSFER RESET VREF VFVC core
++ CHARGE CHARGE_B TRANSFER RESET SELECT_REF1 SELECT_REF2 SELECT_REF3
++ SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC core
 
 * Test sources
 * VREF held at 0.45 V and 0.55 V, 200 nA stepped into VFVC
-* Hold each level 16 us: the strips' substrate capacitance settles the hold
-* current with a time constant of about 1 us at code 63.
-Vhold VREF 0 PWL(0 0.45 4u 0.45 4.1u 0.55 20u 0.55 20.1u 0.45)
-Itest 0 VFVC PWL(0 0 4u 0 4.1u 200n 20u 200n 20.1u 0)
+* Hold the second level 16 us: the strips' substrate capacitance settles
+* the hold current with a time constant of about 1 us at code 63. The
+* rotation states keep VREF where it is, so only B settles after them.
+Vhold VREF 0 PWL(0 0.45 4u 0.45 4.1u 0.55 28u 0.55 28.1u 0.45)
+Itest 0 VFVC PWL(0 0 4u 0 4.1u 200n 28u 200n 28.1u 0)
 
 * Amplifier as a follower at the level of VREF, for its input offset
 * It comes third, as in the macro, so it has the macro's mismatch draw.
 Vfollow FOLLOW_DRIVE 0 0.46
 Rfollow FOLLOW_DRIVE FOLLOW_IN 10k
-xamplifier VDD 0 EN NBIAS FOLLOW_IN FOLLOW_OUT FOLLOW_OUT amplifier
+Vchop   CHOP_DRIVE   0 PWL(0 0 20.003u 0 20.004u {vdd})
+Vchop_b CHOP_B_DRIVE 0 PWL(0 {vdd} 20u {vdd} 20.001u 0)
+Rchop   CHOP_DRIVE   CHOP   10k
+Rchop_b CHOP_B_DRIVE CHOP_B 10k
+xamplifier VDD 0 EN NBIAS FOLLOW_IN FOLLOW_OUT CHOP CHOP_B FOLLOW_OUT amplifier
 Cfollow FOLLOW_OUT 0 20f
 
 * Loads after the device under test
@@ -78,11 +106,11 @@ XLOAD VDD VFVC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58
 .control
 set num_threads=1
 save v(follow_in) v(follow_out) v(vref) v(vfvc) v(xcore.b) v(xcore.a) i(vhold) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcore.high5) v(xcore.high4) v(xcore.high3) v(xcore.high2) v(xcore.high1) v(xcore.high0) v(xcore.generic5) v(xcore.generic4) v(xcore.generic3) v(xcore.generic2) v(xcore.generic1) v(xcore.generic0)
-tran 10n 24.1u 0 10n
+tran 10n 32.1u 0 10n
 * Samples on a 10 ns grid, index = time/10 ns
 linearize
 
-* Two points on each string
+* Two points on each string, pair 1 on VREF
 let v_h1 = v(vref)[390]
 let i_h1 = i(vhold)[390]
 let v_h2 = v(vref)[1990]
@@ -93,7 +121,18 @@ let r_h = (v_h2 - v_h1)/(i_h1 - i_h2)
 let i_r = i_h1 + v_h1/r_h
 let r_g = (v_g2 - v_g1)/200e-9
 let i_f = v_g1/r_g
-let m = i_f/i_r
+
+* Currents of the rotation states, at the second level
+let i_r1 = i_h2 + v_h2/r_h
+let i_f1 = v_g2/r_g - 200e-9
+let i_r2 = i(vhold)[2390] + v(vref)[2390]/r_h
+let i_f2 = v(xcore.b)[2390]/r_g - 200e-9
+let i_r3 = i(vhold)[2790] + v(vref)[2790]/r_h
+let i_f3 = v(xcore.b)[2790]/r_g - 200e-9
+let m_static = i_f/i_r
+let m = (i_f1 + i_f2 + i_f3)/(i_r1 + i_r2 + i_r3)
+let i_r = (i_r1 + i_r2 + i_r3)/3
+let i_f = (i_f1 + i_f2 + i_f3)/3
 let r_eff = r_h - m*r_g
 
 * Bypass switch drops at the code, share of each string
@@ -112,18 +151,21 @@ let switch_g = share_g[390]
 
 * Ramp slopes, C alone then C with C_H
 let ramp = v(xcore.a) - v(xcore.b)
-let ramp_c1 = ramp[2260]
-let ramp_c2 = ramp[2290]
-let ramp_ch1 = ramp[2360]
-let ramp_ch2 = ramp[2390]
-let c = i_f*0.3e-6/(ramp_c2 - ramp_c1)
-let c_both = i_f*0.3e-6/(ramp_ch2 - ramp_ch1)
+let ramp_c1 = ramp[3060]
+let ramp_c2 = ramp[3090]
+let ramp_ch1 = ramp[3160]
+let ramp_ch2 = ramp[3190]
+let c = i_f3*0.3e-6/(ramp_c2 - ramp_c1)
+let c_both = i_f3*0.3e-6/(ramp_ch2 - ramp_ch1)
 let c_hold = c_both - c
 
-* Follower offset, output less input, settled
+* Follower offset, output less input, settled in each chopper phase
 * The loop locks at V_FVC = V_REF - offset, which adds -offset/I_R to R_EFF.
-let offset = v(follow_out)[1990] - v(follow_in)[1990]
+let offset_static = v(follow_out)[1990] - v(follow_in)[1990]
+let offset_other = v(follow_out)[2790] - v(follow_in)[2790]
+let offset = (offset_static + offset_other)/2
 let f_equation = 4*m/(2*c*(r_eff - offset/i_r))
+let f_static = 4*m_static/(2*c*(r_h - m_static*r_g - offset_static/i_r))
 
 * Figures
 let offset_mv = offset*1e3
@@ -135,6 +177,8 @@ let c_pf = c*1e12
 let c_hold_pf = c_hold*1e12
 let reff_mohm = r_eff/1e6
 let f_equation_mhz = f_equation/1e6
+let f_static_mhz = f_static/1e6
+let offset_static_mv = offset_static*1e3
 let vref_v = i_r*r_h
 let vb_v = v_g1
 echo "r_h_mohm = $&r_h_mohm"
@@ -142,6 +186,7 @@ echo "r_g_mohm = $&r_g_mohm"
 echo "i_r_na = $&i_r_na"
 echo "i_f_na = $&i_f_na"
 echo "m_ratio = $&m"
+echo "m_static_ratio = $&m_static"
 echo "c_pf = $&c_pf"
 echo "c_hold_pf = $&c_hold_pf"
 echo "reff_mohm = $&reff_mohm"
@@ -151,5 +196,7 @@ echo "vb_v = $&vb_v"
 echo "switch_h_pct = $&switch_h"
 echo "switch_g_pct = $&switch_g"
 echo "offset_mv = $&offset_mv"
+echo "offset_static_mv = $&offset_static_mv"
+echo "f_static_mhz = $&f_static_mhz"
 .endc
 .end

@@ -33,7 +33,8 @@ Cwire_clk CLK 0 6f
 Cwire_clk_b CLK_B 0 6f
 
 * Device under test
-XDIVIDER VDD 0 EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET divider
+XDIVIDER VDD 0 EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET CHOP CHOP_B
++ SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 divider
 
 * Core gate load: one switch gate each and the route to the core
 XLOAD_CHARGE 0 CHARGE 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,19 +46,41 @@ Cwire_charge_b CHARGE_B 0 8f
 Cwire_transfer TRANSFER 0 8f
 Cwire_reset RESET 0 8f
 
+* Amplifier chopper load, two switch gates a phase and the route
+XLOAD_CHOP1 0 CHOP 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_CHOP2 0 CHOP 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_CHOP_B1 0 CHOP_B 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_CHOP_B2 0 CHOP_B 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cwire_chop CHOP 0 6f
+Cwire_chop_b CHOP_B 0 6f
+
+* Pair selection load, one switch gate each and the route to the core
+XLOAD_REF1 0 SELECT_REF1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_REF2 0 SELECT_REF2 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_REF3 0 SELECT_REF3 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_FEED1 0 SELECT_FEED1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_FEED2 0 SELECT_FEED2 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_FEED3 0 SELECT_FEED3 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cwire_select_ref1 SELECT_REF1 0 8f
+Cwire_select_ref2 SELECT_REF2 0 8f
+Cwire_select_ref3 SELECT_REF3 0 8f
+Cwire_select_feed1 SELECT_FEED1 0 8f
+Cwire_select_feed2 SELECT_FEED2 0 8f
+Cwire_select_feed3 SELECT_FEED3 0 8f
+
 .control
 set num_threads=1
 * Use Gear: the trapezoidal rule rings in the supply current.
 option method=gear
-save v(CLK) v(CHARGE) v(CHARGE_B) v(TRANSFER) v(RESET) v(EN) i(VDD) v(VDD)
-tran 0.1n 7.2u 0 0.5n
+save v(CLK) v(CHARGE) v(CHARGE_B) v(TRANSFER) v(RESET) v(EN) i(VDD) v(VDD) v(CHOP) v(CHOP_B) v(SELECT_REF1) v(SELECT_REF2) v(SELECT_REF3) v(SELECT_FEED1) v(SELECT_FEED2) v(SELECT_FEED3)
+tran 0.1n 8.2u 0 0.5n
 
-* Window of five converter periods after the second charge window
+* Window of six converter periods after the second charge window
 let half = v(VDD)[0]/2
 let runt_ns = 25
 meas tran charge_start when v(CHARGE)=half rise=2 > /dev/null
 let window_start = charge_start + 20n
-let window_end = window_start + 5u
+let window_end = window_start + 6u
 
 * Gaps: CHARGE to TRANSFER, TRANSFER to RESET, RESET to CHARGE
 let min_gap = 1e3
@@ -106,16 +129,74 @@ if clash_points gt 0
   let min_gap = -1
 end
 
-* Edges in the window: a runt adds a rise to the expected five
+* Edges in the window: a runt adds a rise to the expected six
 let points = length(time)
 let extra = 0
 foreach node CHARGE CHARGE_B TRANSFER RESET
   let high = v($node) gt half
   let rising = (high[1,points-1] gt high[0,points-2]) and inside[0,points-2]
   let rises = mean(rising)*(points-1)
-  let extra = extra + rises - 5
+  let extra = extra + rises - 6
 end
 let runts = narrow + extra
+
+* Chopper, break-before-make gap and edges while TRANSFER is high
+let chop_gap = 1e3
+let k = 1
+while k le 12
+  meas tran chop_fall when v(CHOP)=half fall=$&k td=$&window_start > /dev/null
+  meas tran chop_b_rise when v(CHOP_B)=half rise=1 td=$&chop_fall > /dev/null
+  meas tran chop_b_fall when v(CHOP_B)=half fall=$&k td=$&window_start > /dev/null
+  meas tran chop_rise when v(CHOP)=half rise=1 td=$&chop_b_fall > /dev/null
+  let chop_gap = min(chop_gap, (chop_b_rise - chop_fall)*1e9)
+  let chop_gap = min(chop_gap, (chop_rise - chop_b_fall)*1e9)
+  let k = k + 1
+end
+let chop_high = v(CHOP) gt half
+let chop_moves = (chop_high[1,points-1] ne chop_high[0,points-2]) and inside[0,points-2] and high_transfer[0,points-2]
+let chop_in_transfer = vecmax(chop_moves)
+
+* Chop edges: four a converter period
+let chop_rising = (chop_high[1,points-1] gt chop_high[0,points-2]) and inside[0,points-2]
+let chop_edges = mean(chop_rising)*(points-1)*2
+
+* Pair selection, break-before-make gap, and one move of each pair
+* every three periods in the order 1, 2, 3
+let select_gap = 1e3
+let select_errors = 0
+foreach pair 1 2 3
+  let ref_high = v(SELECT_REF$pair) gt half
+  let feed_high = v(SELECT_FEED$pair) gt half
+  let both = inside and ref_high and feed_high
+  if vecmax(both) gt 0
+    let select_errors = select_errors + 1
+  end
+  let ref_rising = (ref_high[1,points-1] gt ref_high[0,points-2]) and inside[0,points-2]
+  let ref_rises = mean(ref_rising)*(points-1)
+  if ref_rises ne 2
+    let select_errors = select_errors + 1
+  end
+  meas tran ref_fall when v(SELECT_REF$pair)=half fall=1 td=$&window_start > /dev/null
+  meas tran feed_rise when v(SELECT_FEED$pair)=half rise=1 td=$&ref_fall > /dev/null
+  meas tran feed_fall when v(SELECT_FEED$pair)=half fall=1 td=$&window_start > /dev/null
+  meas tran ref_rise when v(SELECT_REF$pair)=half rise=1 td=$&feed_fall > /dev/null
+  let select_gap = min(select_gap, (feed_rise - ref_fall)*1e9)
+  let select_gap = min(select_gap, (ref_rise - feed_fall)*1e9)
+end
+
+* Exactly one pair on VREF at the middle of every period
+let period_index = 0
+while period_index lt 6
+  let sample_time = window_start + (period_index + 0.5)*1u
+  meas tran ref1_at find v(SELECT_REF1) at=$&sample_time > /dev/null
+  meas tran ref2_at find v(SELECT_REF2) at=$&sample_time > /dev/null
+  meas tran ref3_at find v(SELECT_REF3) at=$&sample_time > /dev/null
+  let on_count = (ref1_at gt half) + (ref2_at gt half) + (ref3_at gt half)
+  if on_count ne 1
+    let select_errors = select_errors + 1
+  end
+  let period_index = period_index + 1
+end
 
 meas tran supply avg i(VDD) from=$&window_start to=$&window_end > /dev/null
 let charge_ns = charge_sum/5
@@ -128,5 +209,10 @@ echo "make_ns = $&make_ns"
 echo "break_ns = $&break_ns"
 echo "runts = $&runts"
 echo "i_ua = $&i_ua"
+echo "chop_gap_ns = $&chop_gap"
+echo "chop_edges = $&chop_edges"
+echo "chop_in_transfer = $&chop_in_transfer"
+echo "select_gap_ns = $&select_gap"
+echo "select_errors = $&select_errors"
 .endc
 .end

@@ -36,8 +36,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(out) v(en) v(vdd) i(vvdd)
+save v(out) v(en) v(vdd) i(vvdd) v(x1.xoscillator.ring1)
 tran 1n $&tstop 0 20n
-wrdata lock.dat v(out) v(en) v(vdd) i(vvdd)
+wrdata lock.dat v(out) v(en) v(vdd) i(vvdd) v(x1.xoscillator.ring1)
 .endc
 .end

@@ -27,13 +27,22 @@ RCTRL CTRL_SOURCE CTRL 100k
 XOSCILLATOR VDD 0 EN NBIAS CTRL CLK CLK_B OUT oscillator
 
 * Clock load: the divider, its core gates and the routes between blocks
-XDIVIDER LOAD_SUPPLY 0 EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET divider
+XDIVIDER LOAD_SUPPLY 0 EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET CHOP CHOP_B
++ SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 divider
 Cwire_clk CLK 0 6f
 Cwire_clk_b CLK_B 0 6f
 Cload_charge CHARGE 0 9f
 Cload_charge_b CHARGE_B 0 9f
 Cload_transfer TRANSFER 0 9f
 Cload_reset RESET 0 9f
+Cload_chop CHOP 0 8f
+Cload_chop_b CHOP_B 0 8f
+Cload_select_ref1 SELECT_REF1 0 9f
+Cload_select_ref2 SELECT_REF2 0 9f
+Cload_select_ref3 SELECT_REF3 0 9f
+Cload_select_feed1 SELECT_FEED1 0 9f
+Cload_select_feed2 SELECT_FEED2 0 9f
+Cload_select_feed3 SELECT_FEED3 0 9f
 
 * Output pin load
 Cout OUT 0 20f

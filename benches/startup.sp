@@ -25,10 +25,21 @@ rreset vdd reset 10k
 rtransfer vdd transfer 10k
 rcharge_b vdd charge_b 10k
 rcharge 0 charge 10k
-xcore vdd 0 pbias pcasc code5 code4 code3 code2 code1 code0 charge charge_b transfer reset vref vfvc core
+* Pair selection parked at pair 1, as the cleared divider leaves it
+rselect_ref1 vdd select_ref1 10k
+rselect_ref2 0 select_ref2 10k
+rselect_ref3 0 select_ref3 10k
+rselect_feed1 0 select_feed1 10k
+rselect_feed2 vdd select_feed2 10k
+rselect_feed3 vdd select_feed3 10k
+xcore vdd 0 pbias pcasc code5 code4 code3 code2 code1 code0 charge charge_b transfer reset
++ select_ref1 select_ref2 select_ref3 select_feed1 select_feed2 select_feed3 vref vfvc core
 
 * Amplifier on the converter's outputs
-xamplifier vdd 0 en nbias vfvc vref ctrl amplifier
+* Chopper parked in its cleared phase
+rchop 0 chop 10k
+rchop_b vdd chop_b 10k
+xamplifier vdd 0 en nbias vfvc vref chop chop_b ctrl amplifier
 
 * Ring held stopped: its NBIAS load, the floor unit's gate, is the same
 * stopped or running, and a running ring would make the 1 ms ramp a run of

@@ -9,20 +9,38 @@
 * k = M*R_G/R_H = 0.578 flattens R_EFF from 0 to 70 C at tt.
 * Code 22 is the nominal code, 4.000 MHz at tt. It centres the ten
 * transistor and passive corners, which need codes 0.7 to 61.5.
+*
+* The six mirror units form three pairs. The divider rotates the pair
+* that feeds VREF once per converter period, so over three periods every
+* unit feeds VREF for one and FEED for two, and the mean of M is 2 with
+* no unit mismatch in it.
 
 .subckt core VDD VSS PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ CHARGE CHARGE_B TRANSFER RESET VREF VFVC
++ CHARGE CHARGE_B TRANSFER RESET SELECT_REF1 SELECT_REF2 SELECT_REF3
++ SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC
 
-* Mirror pair, common centroid D F R F F R F D
-* I_R = 2 units into VREF, I_F = 4 units into FEED, so M = 2
+* Mirror units, common centroid D 1 2 3 3 2 1 D
 XDUMMY1 VDD VDD VDD VDD core_unit
-XF1 VDD PBIAS PCASC FEED core_unit
-XR1 VDD PBIAS PCASC VREF core_unit
-XF2 VDD PBIAS PCASC FEED core_unit
-XF3 VDD PBIAS PCASC FEED core_unit
-XR2 VDD PBIAS PCASC VREF core_unit
-XF4 VDD PBIAS PCASC FEED core_unit
+XU1A VDD PBIAS PCASC PAIR1 core_unit
+XU2A VDD PBIAS PCASC PAIR2 core_unit
+XU3A VDD PBIAS PCASC PAIR3 core_unit
+XU3B VDD PBIAS PCASC PAIR3 core_unit
+XU2B VDD PBIAS PCASC PAIR2 core_unit
+XU1B VDD PBIAS PCASC PAIR1 core_unit
 XDUMMY2 VDD VDD VDD VDD core_unit
+
+* Pair selection, one pair to VREF and two to FEED
+* Minimum length, against the plan's long channel: an off switch has its
+* gate at VSS and both terminals at 0.26 V or more, so its channel is far
+* off and drain junction leakage (0.5 pA at ff and 70 C) is all it leaks.
+* A short channel keeps the charge that one switch turning on and another
+* turning off trade with VREF each period small (0.7 fC each).
+XREF1  PAIR1 SELECT_REF1  VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFEED1 PAIR1 SELECT_FEED1 FEED VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREF2  PAIR2 SELECT_REF2  VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFEED2 PAIR2 SELECT_FEED2 FEED VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREF3  PAIR3 SELECT_REF3  VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFEED3 PAIR3 SELECT_FEED3 FEED VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Code inverters, high code opens the bypass
 XI5 VDD VSS CODE5 BYPASS5 core_inverter
@@ -98,6 +116,9 @@ XCH VFVC B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * the two resistor arrays below), and on B 12 fF more for the met3 bottom
 * plates over field.
 Cwire_feed FEED VSS 3f
+Cwire_pair1 PAIR1 VSS 1f
+Cwire_pair2 PAIR2 VSS 1f
+Cwire_pair3 PAIR3 VSS 1f
 Cwire_a    A    VSS 3f
 Cwire_b    B    VSS 20f
 Cwire_vfvc VFVC VSS 2f

@@ -16,6 +16,18 @@
 * TRANSFER and RESET are gated by CLK, which ends two stage delays before
 * the state can move, so no decode sees a state change and RESET always
 * ends well before CHARGE starts.
+*
+* Two more clocks cancel mismatch in the loop:
+*
+*     CHOP     = Q1 xor Q2, toggling at every state change, so the op-amp's
+*                offset changes sign every VCO cycle and never while
+*                TRANSFER is high
+*     SELECT   = one-hot three-state ring counter, advancing once per
+*                converter period while S1 and CLK are high, late in the
+*                charge window, where FEED sits close to VREF
+*
+* Both drive switches through break-before-make pairs, so a switch pair
+* never shorts its two nodes. EN low clears CHOP low and SELECT to pair 1.
 
 * Flip-flop, master open while PHASE_M is high, slave while PHASE_S is
 * high. Cleared while EN is low.
@@ -54,7 +66,54 @@ XQ_N Q Q_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 
 .ends divider_flop
 
-.subckt divider VDD VSS EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET
+* Rotation input select, NEXT_B = not (ADVANCE ? PREVIOUS : OWN)
+.subckt divider_select VDD VSS ADVANCE ADVANCE_B PREVIOUS OWN NEXT_B
+XPA TOP ADVANCE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB TOP PREVIOUS VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC NEXT_B ADVANCE_B TOP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPD NEXT_B OWN TOP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA NEXT_B ADVANCE MIDDLE_A VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB MIDDLE_A PREVIOUS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNC NEXT_B ADVANCE_B MIDDLE_B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND MIDDLE_B OWN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends divider_select
+
+* Break-before-make pair from one logic level
+* ON_HIGH = IN and IN delayed, ON_LOW = neither, so each output turns on
+* one delay after the other has turned off. Two L = 4 inverters on
+* 2 fF give the delay, 3 to 8 ns over the corners.
+.subckt divider_nonoverlap VDD VSS IN ON_HIGH ON_LOW
+
+* Delay
+XD1_P DELAY1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1_N DELAY1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2_P DELAYED DELAY1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2_N DELAYED DELAY1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ON_HIGH, NAND then inverter
+XAH_PA HIGH_N IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAH_PB HIGH_N DELAYED VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAH_NA HIGH_N IN HIGH_M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAH_NB HIGH_M DELAYED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOH_P ON_HIGH HIGH_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XOH_N ON_HIGH HIGH_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ON_LOW, NOR then inverter
+XAL_PA LOW_M IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAL_PB LOW_N DELAYED LOW_M VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAL_NA LOW_N IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAL_NB LOW_N DELAYED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOL_P ON_LOW LOW_N_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XOL_N ON_LOW LOW_N_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIL_P LOW_N_B LOW_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIL_N LOW_N_B LOW_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+Cwire_delayed DELAYED VSS 2f
+
+.ends divider_nonoverlap
+
+.subckt divider VDD VSS EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET CHOP CHOP_B
++ SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3
 
 * Enable inverter
 XENABLE_P ENABLE_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -107,6 +166,55 @@ XCD2_N CHARGE_D2 CHARGE_D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 
 XCBO_P CHARGE_B CHARGE_D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCBO_N CHARGE_B CHARGE_D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* CHOP, Q1 xor Q2
+* One bit moves at a time, so the AOI22 makes no glitch even while a
+* flop's Q and Q_B are both high or both low.
+XXOR_PA CHOP_P Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XXOR_PB CHOP_P Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XXOR_PC CHOP_RAW Q1_B CHOP_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XXOR_PD CHOP_RAW Q2_B CHOP_P VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XXOR_NA CHOP_RAW Q1 XOR_M1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXOR_NB XOR_M1 Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXOR_NC CHOP_RAW Q1_B XOR_M2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXOR_ND XOR_M2 Q2_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCHOP VDD VSS CHOP_RAW CHOP CHOP_B divider_nonoverlap
+
+* Rotation advance, S1 decoded
+XADV_PA ADVANCE_B Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XADV_PB ADVANCE_B Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XADV_NA ADVANCE_B Q1 ADVANCE_M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XADV_NB ADVANCE_M Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XADV_P ADVANCE ADVANCE_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XADV_N ADVANCE ADVANCE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Rotation counter, one-hot ring
+* Every flop is clocked every VCO cycle, on the phases of the Johnson
+* counter taken the other way round (master open while CLK_B is high,
+* slave while CLK is high), and its input holds its own output except in
+* S1. So the ring moves in the CLK-high half of S1, late in the charge
+* window, and each node stores for at most one cycle with no keeper, as
+* in the Johnson counter. A static ring on once-a-period phases flipped
+* its latches in ngspice whenever a time step spanned a phase edge.
+* Flop 1 holds SELECT1 inverted, so that the common clear to Q low
+* starts the ring at pair 1. While EN is low CLK_B is high, so these
+* masters are open, and each input (its own cleared output) drives the
+* master the way the clear pulls it.
+XNEXT1 VDD VSS ADVANCE ADVANCE_B SELECT3 SELECT1 NEXT1_B divider_select
+XNEXT2 VDD VSS ADVANCE ADVANCE_B SELECT1 SELECT2 NEXT2_B divider_select
+XNEXT3 VDD VSS ADVANCE ADVANCE_B SELECT2 SELECT3 NEXT3_B divider_select
+XNEXT2_P NEXT2 NEXT2_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNEXT2_N NEXT2 NEXT2_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNEXT3_P NEXT3 NEXT3_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNEXT3_N NEXT3 NEXT3_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XROT1 VDD VSS EN ENABLE_B CLK_B CLOCK_B_I CLK CLOCK_I NEXT1_B HOLD1 SELECT1 divider_flop
+XROT2 VDD VSS EN ENABLE_B CLK_B CLOCK_B_I CLK CLOCK_I NEXT2 SELECT2 SELECT2_B divider_flop
+XROT3 VDD VSS EN ENABLE_B CLK_B CLOCK_B_I CLK CLOCK_I NEXT3 SELECT3 SELECT3_B divider_flop
+
+* Selection switch gates, break-before-make
+XSELECT1 VDD VSS SELECT1 SELECT_REF1 SELECT_FEED1 divider_nonoverlap
+XSELECT2 VDD VSS SELECT2 SELECT_REF2 SELECT_FEED2 divider_nonoverlap
+XSELECT3 VDD VSS SELECT3 SELECT_REF3 SELECT_FEED3 divider_nonoverlap
+
 * Wire loads
 * Estimated as 0.1 fF/um of metal 1 over field for routes of 5 um inside
 * the counter and 10 um from each output driver to the block's pin.
@@ -120,5 +228,13 @@ Cwire_charge CHARGE VSS 1f
 Cwire_charge_b CHARGE_B VSS 1f
 Cwire_transfer TRANSFER VSS 1f
 Cwire_reset RESET VSS 1f
+Cwire_chop CHOP VSS 1f
+Cwire_chop_b CHOP_B VSS 1f
+Cwire_select_ref1 SELECT_REF1 VSS 1f
+Cwire_select_ref2 SELECT_REF2 VSS 1f
+Cwire_select_ref3 SELECT_REF3 VSS 1f
+Cwire_select_feed1 SELECT_FEED1 VSS 1f
+Cwire_select_feed2 SELECT_FEED2 VSS 1f
+Cwire_select_feed3 SELECT_FEED3 VSS 1f
 
 .ends divider

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 """Measurements on transient waveforms of the loop.
 
-Frequencies are taken over whole converter periods (four VCO cycles), so
-the ripple that the sampled converter puts on the control voltage within
-one period does not enter a settling figure.
+The mirror rotation and the chopped op-amp modulate single clock periods in
+a fixed pattern that repeats every modulation cycle (three converter
+periods, twelve VCO cycles). A frequency is therefore a mean over whole
+modulation cycles, where the pattern cancels exactly, and a reading on
+shorter windows has the pattern taken out first.
 """
 
 import numpy as np
@@ -56,29 +58,23 @@ def first_crossing(time, value, level, edge="rise"):
     return times[0]
 
 
-def window_frequency(edges, cycles):
-    """Mean frequency over consecutive windows of whole cycles.
+def running_frequency(edges, cycles, stride):
+    """Mean frequency over windows of whole cycles, one every stride cycles.
 
+    Windows start at the first edge and then every stride edges, so a
+    window's index fixes its place in any pattern that repeats in cycles.
     Returns the start and end time of each window and its frequency.
     """
     if edges.size < cycles + 1:
         raise MeasureError(f"fewer than {cycles + 1} clock edges")
-    count = (edges.size - 1) // cycles
-    bounds = edges[: count * cycles + 1 : cycles]
-    starts, ends = bounds[:-1], bounds[1:]
+    first = np.arange(0, edges.size - cycles, stride)
+    starts, ends = edges[first], edges[first + cycles]
     return starts, ends, cycles / (ends - starts)
 
 
-def smooth(starts, ends, values, count):
-    """Running mean over count consecutive windows.
-
-    Returns the middle and the end of each averaged span with its mean, so
-    that a settling time read on it is stamped at the middle of the span.
-    """
-    if values.size < count:
-        raise MeasureError(f"fewer than {count} windows to average")
-    first, last = starts[: values.size - count + 1], ends[count - 1 :]
-    return (first + last) / 2, last, np.convolve(values, np.ones(count) / count, "valid")
+def window_frequency(edges, cycles):
+    """Mean frequency over consecutive windows of whole cycles."""
+    return running_frequency(edges, cycles, cycles)
 
 
 def mean_frequency(edges, cycles, until=None):
@@ -90,16 +86,49 @@ def mean_frequency(edges, cycles, until=None):
     return cycles / (edges[-1] - edges[-1 - cycles])
 
 
-def settle_time(starts, ends, values, final, tolerance, origin):
+def pattern_shares(values, first, count, phases):
+    """Mean share of each phase above the mean of windows first to first+count.
+
+    The phase of window i is i mod phases. count must hold every phase the
+    same number of times, so that the shares sum to zero.
+    """
+    if count <= 0 or count % phases or first < 0 or first + count > values.size:
+        raise MeasureError(f"windows {first} to {first + count} do not hold whole patterns")
+    index = np.arange(first, first + count)
+    span = values[index]
+    means = np.array([span[index % phases == phase].mean() for phase in range(phases)])
+    return means / span.mean() - 1.0
+
+
+def remove_pattern(values, shares):
+    """Windows with the pattern of shares, taken by index mod its length, divided out."""
+    phase = np.arange(values.size) % shares.size
+    return values / (1.0 + shares[phase])
+
+
+def peak_deviation(edges, cycles):
+    """Largest deviation of one of the last `cycles` periods from their mean.
+
+    Returned in percent of the mean period, whichever its sign.
+    """
+    if edges.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles + 1} clock edges")
+    span = edges[-1 - cycles :]
+    periods = np.diff(span)
+    mean = (span[-1] - span[0]) / cycles
+    return np.abs(periods - mean).max() / mean * 100.0
+
+
+def settle_time(stamps, ends, values, final, tolerance, origin):
     """Time from origin until every window after it stays within tolerance.
 
-    Windows that end before origin are ignored. The result is the start of
+    Windows that end before origin are ignored. The result is the stamp of
     the first window of the last run of windows inside the band, so a loop
     that never leaves the band settles at once (zero). A waveform whose last
     window is outside the band has not settled, which fails.
     """
     keep = ends > origin
-    starts, values = starts[keep], values[keep]
+    stamps, values = stamps[keep], values[keep]
     if values.size == 0:
         raise MeasureError("no window after the origin")
     outside = np.abs(values - final) > tolerance
@@ -108,7 +137,7 @@ def settle_time(starts, ends, values, final, tolerance, origin):
     if not outside.any():
         return 0.0
     last_out = np.flatnonzero(outside)[-1]
-    return max(starts[last_out + 1] - origin, 0.0)
+    return max(stamps[last_out + 1] - origin, 0.0)
 
 
 def overshoot(ends, values, origin, initial, final):

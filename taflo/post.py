@@ -17,11 +17,13 @@ import numpy as np
 from taflo import measure, waveform
 
 CYCLES = 4          # VCO cycles per converter period
-AVERAGE = 10        # converter periods in a final-value average
+PHASES = 3          # converter periods per modulation cycle
+MODULATION = CYCLES * PHASES
+FINAL = 3           # lock: modulation cycles in the final-value mean
+LEVEL = 2           # step: modulation cycles in a level and its pattern
 LOCK_BAND = 0.01    # lock: share of the final frequency
 STEP_BAND = 0.01    # step: share of the step
 READY_BAND = 0.05   # start-up: share of the final reference level
-SMOOTH = 4          # step: converter periods in one reading
 RING = "v(x1.xoscillator.ring1)"
 RING_HYSTERESIS = 0.3   # volts either side of the middle of the ring's swing
 
@@ -32,23 +34,59 @@ def clock_edges(table, name="v(out)", hysteresis=0.0):
     return measure.crossings(table["time"], clock, (clock.max() + clock.min()) / 2, "rise", hysteresis)
 
 
-def lock(folder):
-    """Locked frequency, lock time from EN and power after lock."""
-    table = waveform.read(os.path.join(folder, "lock.dat"), ["v(out)", "v(en)", "v(vdd)", "i(vvdd)"])
-    time = table["time"]
-    edges = clock_edges(table)
+def modulation_means(edges):
+    """Means over one modulation cycle, one every converter period, stamped at their middles.
 
-    # Final frequency and power
-    count = CYCLES * AVERAGE
-    frequency = measure.mean_frequency(edges, count)
-    power = measure.mean_power(time, table["v(vdd)"], table["i(vvdd)"], edges[-1 - count], edges[-1])
+    A mean over a span equals the frequency at its middle to first order,
+    so settling is read at the middle. Its start or end would read early
+    or late by half the span (1.5 us).
+    """
+    starts, ends, values = measure.running_frequency(edges, MODULATION, CYCLES)
+    return (starts + ends) / 2, ends, values
+
+
+def lock(folder):
+    """Locked frequency, lock time from EN, power and period ripple after lock.
+
+    Frequency and power are taken over the last FINAL whole modulation
+    cycles of OUT, and the lock time on its running modulation-cycle
+    means. The ripple is the peak deviation of single periods from their
+    mean over as many cycles at the end of the first ring node, timed as
+    in the step bench. The output's sub-ns edges fall between time points,
+    which scattered converter periods timed on OUT by 0.08 %, about 0.3 %
+    of a single period.
+    """
+    table = waveform.read(os.path.join(folder, "lock.dat"), ["v(out)", RING, "v(en)", "v(vdd)", "i(vvdd)"])
+    time = table["time"]
+    enable = measure.first_crossing(time, table["v(en)"], table["v(vdd)"][-1] / 2)
+    edges = clock_edges(table)
+    ring = clock_edges(table, RING, RING_HYSTERESIS)
+
+    # Final frequency, power and ripple
+    count = MODULATION * FINAL
+    enabled = edges[edges > enable]
+    frequency = measure.mean_frequency(enabled, count)
+    power = measure.mean_power(time, table["v(vdd)"], table["i(vvdd)"], enabled[-1 - count], enabled[-1])
+    ripple = measure.peak_deviation(ring[ring > enable], count)
 
     # Lock time from EN
-    enable = measure.first_crossing(time, table["v(en)"], table["v(vdd)"][-1] / 2)
-    starts, ends, values = measure.window_frequency(edges, CYCLES)
-    locked = measure.settle_time(starts, ends, values, frequency, LOCK_BAND * frequency, enable)
+    stamps, ends, values = modulation_means(edges)
+    locked = measure.settle_time(stamps, ends, values, frequency, LOCK_BAND * frequency, enable)
 
-    return {"f_mhz": frequency / 1e6, "lock_us": locked * 1e6, "p_uw": power * 1e6}
+    return {"f_mhz": frequency / 1e6, "lock_us": locked * 1e6, "p_uw": power * 1e6, "ripple_pct": ripple}
+
+
+def settled_level(starts, ends, since, until, where):
+    """Mean frequency of the last LEVEL modulation cycles of windows inside a span.
+
+    Returns the index of the span's first window with the frequency.
+    """
+    count = LEVEL * PHASES
+    inside = np.flatnonzero((starts >= since) & (ends <= until))
+    if inside.size < count:
+        raise measure.MeasureError(f"fewer than {LEVEL} modulation cycles {where}")
+    first, last = inside[-1] - count + 1, inside[-1]
+    return first, CYCLES * count / (ends[last] - starts[first])
 
 
 def step(folder):
@@ -56,18 +94,30 @@ def step(folder):
 
     Periods are timed on the first ring node, whose 20 ns edges the
     simulator resolves to tens of ps, where the output's sub-ns edges fall
-    between time points and add about 0.08 % of period noise. The ring
-    node has the same cycles as the output. Overshoot is read on single
-    converter periods. Settling is read on the
-    mean of SMOOTH consecutive periods, which keeps the simulator's
-    period-to-period noise (about 0.01 %) well inside the band of 1 % of a
-    four-code step (0.04 %).
+    between time points. The ring node has the same cycles as the output.
+    Converter-period windows run on from the first edge, so a window's
+    index mod PHASES is its place in the modulation pattern.
+
+    The deck runs about 15 us before the step, most of it taken by the
+    start from near lock. The level before the step and its ripple
+    pattern therefore come from the last LEVEL modulation cycles before
+    the step alone (6 us, two windows of each phase), and fewer fail. The
+    stepped and final levels come from the last LEVEL modulation cycles
+    before the return and before the end. The final level is at the same
+    code as the first, so the two must agree within the settling band,
+    and a pair that does not fails, because a level read before the loop
+    settled would scale the overshoot and the band.
+
+    Settling is read on running modulation-cycle means, where the pattern
+    cancels and the simulator's period noise averages down, against a band
+    of 1 % of a four-code step (about 0.036 % of frequency). Overshoot is
+    read on single converter periods with the pattern recorded before each
+    step divided out, because a mean over several periods passes ringing
+    near the fastest loop's crossover (85 kHz) at only part of its height.
     """
     table = waveform.read(os.path.join(folder, "step.dat"), [RING, "v(mark)"])
     time = table["time"]
     edges = clock_edges(table, RING, RING_HYSTERESIS)
-    starts, ends, values = measure.window_frequency(edges, CYCLES)
-    middles, spans, smoothed = measure.smooth(starts, ends, values, SMOOTH)
 
     # Step times from the marker
     mark = table["v(mark)"]
@@ -77,21 +127,34 @@ def step(folder):
     if not up < down:
         raise measure.MeasureError("the return step comes before the step")
 
-    # Settled levels before each step and at the end
-    count = CYCLES * AVERAGE
-    before = measure.mean_frequency(edges, count, until=up)
-    stepped = measure.mean_frequency(edges, count, until=down)
-    after = measure.mean_frequency(edges, count)
+    # Converter periods and modulation cycles
+    starts, ends, values = measure.window_frequency(edges, CYCLES)
+    stamps, spans, means = modulation_means(edges)
 
-    # Each direction on its own windows
-    first = ends <= down
-    early = spans <= down
-    over_up = measure.overshoot(ends[first], values[first], up, before, stepped)
-    over_down = measure.overshoot(ends, values, down, stepped, after)
+    # Settled levels before each step and at the end
+    first_before, before = settled_level(starts, ends, starts[0], up, "before the step")
+    first_stepped, stepped = settled_level(starts, ends, up, down, "between the step and its return")
+    _, after = settled_level(starts, ends, down, np.inf, "after the return")
     band_up = STEP_BAND * abs(stepped - before)
     band_down = STEP_BAND * abs(after - stepped)
-    settle_up = measure.settle_time(middles[early], spans[early], smoothed[early], stepped, band_up, up)
-    settle_down = measure.settle_time(middles, spans, smoothed, after, band_down, down)
+
+    # Same code before the step and after the return
+    if abs(after - before) > band_up:
+        raise measure.MeasureError("the levels before the step and after the return differ by more than "
+                                   "the band, so the loop had not settled before the step or after the return")
+
+    # Overshoot with each step's own pattern divided out
+    count = LEVEL * PHASES
+    corrected_up = measure.remove_pattern(values, measure.pattern_shares(values, first_before, count, PHASES))
+    corrected_down = measure.remove_pattern(values, measure.pattern_shares(values, first_stepped, count, PHASES))
+    first = ends <= down
+    over_up = measure.overshoot(ends[first], corrected_up[first], up, before, stepped)
+    over_down = measure.overshoot(ends, corrected_down, down, stepped, after)
+
+    # Settling on modulation-cycle means
+    early = spans <= down
+    settle_up = measure.settle_time(stamps[early], spans[early], means[early], stepped, band_up, up)
+    settle_down = measure.settle_time(stamps, spans, means, after, band_down, down)
 
     return {
         "overshoot_pct": max(over_up, over_down),

@@ -15,6 +15,8 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 sys.path.insert(0, CASES)
 import make_cases as cases  # noqa: E402
 
+PEAK = cases.ringing(cases.PEAK, cases.RINGING)
+
 
 def run(bench, folder):
     return post.BENCHES[bench](str(folder))
@@ -48,6 +50,39 @@ def test_window_frequency_counts_whole_cycles():
     assert ends - starts == pytest.approx(1e-6)
 
 
+def test_running_frequency_steps_by_stride():
+    # Periods of 1 s for 12 cycles, then 2 s
+    edges = np.concatenate((np.arange(13.0), 12 + 2 * np.arange(1.0, 13)))
+    starts, ends, values = measure.running_frequency(edges, 12, 4)
+    assert starts == pytest.approx([0, 4, 8, 12])
+    assert ends == pytest.approx([12, 20, 28, 36])
+    assert values == pytest.approx([1.0, 12 / 16, 12 / 20, 0.5])
+
+
+def test_pattern_shares_follow_the_window_index():
+    # Phase of window i is i mod 3, also when the span starts at window 4
+    shares = np.array([0.02, -0.03, 0.01])
+    values = 5.0 * (1 + shares[np.arange(12) % 3])
+    found = measure.pattern_shares(values, 4, 6, 3)
+    assert found == pytest.approx(shares, abs=1e-12)
+    assert measure.remove_pattern(values, found) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("first, count", [(0, 5), (-1, 6), (8, 6), (0, 0)])
+def test_pattern_shares_need_whole_patterns(first, count):
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_shares(np.ones(12), first, count, 3)
+
+
+def test_peak_deviation_takes_either_sign():
+    for periods in ([1.0, 1.0, 0.9, 1.05, 1.05], [1.0, 1.0, 1.1, 0.95, 0.95]):
+        edges = np.concatenate(([0.0], np.cumsum(periods)))
+        assert measure.peak_deviation(edges, 5) == pytest.approx(10.0)
+        assert measure.peak_deviation(edges, 2) == pytest.approx(0.0)
+        with pytest.raises(measure.MeasureError):
+            measure.peak_deviation(edges, 6)
+
+
 def test_mean_power_sign():
     time = np.linspace(0, 1e-6, 11)
     supply = np.full(11, 1.8)
@@ -72,23 +107,32 @@ def test_step_overshoot_follows_direction():
     assert measure.overshoot(ends, falling, 0.5, 3.84, 4.0) == 0.0
 
 
-def test_smooth_averages_and_stamps_the_middle():
-    starts = np.arange(6.0)
-    middles, spans, values = measure.smooth(starts, starts + 1, np.array([1.0, 3, 5, 7, 9, 11]), 4)
-    assert values == pytest.approx([4.0, 6.0, 8.0])
-    assert middles == pytest.approx([2.0, 3.0, 4.0])
-    assert spans == pytest.approx([4.0, 5.0, 6.0])
-
-
 # Whole benches on synthetic tables
 
 def test_lock_known_answer(tmp_path):
     cases.lock_case(tmp_path / "lock.dat")
     figures = run("lock", tmp_path)
-    assert figures["f_mhz"] == pytest.approx(4.0, rel=2e-4)
-    expected = cases.LOCK_TAU * math.log((cases.LOCK_FINAL - cases.LOCK_START) / (0.01 * cases.LOCK_FINAL))
-    assert figures["lock_us"] == pytest.approx(expected * 1e6, abs=1.0)
+
+    # Final frequency: the analytic mean over the last 36 cycles, within
+    # what the output's edge grid moves two edges 9 us apart
+    span = post.MODULATION * post.FINAL / cases.LOCK_FINAL
+    end = cases.LOCK_END - 1 / cases.LOCK_FINAL
+    decay = np.exp(-(end - span - cases.ENABLE) / cases.LOCK_TAU) - np.exp(-(end - cases.ENABLE) / cases.LOCK_TAU)
+    final = cases.LOCK_FINAL - (cases.LOCK_FINAL - cases.LOCK_START) * cases.LOCK_TAU / span * decay
+    assert figures["f_mhz"] == pytest.approx(final / 1e6, rel=cases.OUTPUT_GRID / span + 1e-6)
+
+    # Lock time: the first mean inside the band is at most one converter period late
+    expected = cases.LOCK_TAU * math.log((cases.LOCK_FINAL - cases.LOCK_START) / (0.01 * cases.LOCK_FINAL)) * 1e6
+    assert expected - 0.1 <= figures["lock_us"] <= expected + 1.05
+
     assert figures["p_uw"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["ripple_pct"] == pytest.approx(100 * np.abs(cases.RIPPLE).max(), abs=0.002)
+
+
+def test_lock_needs_the_ring_node(tmp_path):
+    cases.lock_case(tmp_path / "lock.dat", ring=False)
+    with pytest.raises(waveform.WaveformError, match="ring1"):
+        run("lock", tmp_path)
 
 
 @pytest.mark.parametrize("name, first, second", [
@@ -105,6 +149,46 @@ def test_step_takes_the_worse_direction(tmp_path, name, first, second):
     assert figures["step_khz"] == pytest.approx((cases.STEP_LOW - cases.STEP_HIGH) / 1e3, rel=1e-3)
 
 
+@pytest.mark.parametrize("name, first, second", [
+    ("step_peak_first.dat", PEAK, cases.FAST),
+    ("step_peak_second.dat", cases.FAST, PEAK),
+])
+def test_step_reads_ringing_at_full_height(tmp_path, name, first, second):
+    # A 35 % overshoot ringing at 85 kHz under the die's ripple pattern
+    cases.step_case(tmp_path / "step.dat", first, second)
+    figures = run("step", tmp_path)
+
+    # One converter period passes the peak at sin(x)/x to 1 of its height
+    x = cases.RINGING * post.CYCLES / cases.STEP_LOW
+    assert 100 * cases.PEAK * math.sin(x) / x <= figures["overshoot_pct"] <= 100 * cases.PEAK
+    assert figures["settle_us"] == pytest.approx(max(settle_of(*PEAK), settle_of(*cases.FAST)) * 1e6, abs=1.5)
+    assert figures["step_khz"] == pytest.approx((cases.STEP_LOW - cases.STEP_HIGH) / 1e3, rel=1e-3)
+
+
+def test_step_needs_two_modulation_cycles_before_the_step(tmp_path):
+    cases.step_case(tmp_path / "step.dat", cases.FAST, cases.SLOW, up=5e-6)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        run("step", tmp_path)
+
+
+@pytest.mark.parametrize("start_error, settled", [(0.001, True), (0.01, False)])
+def test_step_needs_a_settled_level_before_the_step(tmp_path, start_error, settled):
+    # The clock starts low and rises with a 5 us time constant: 1 % leaves
+    # the level before the step about three bands low, 0.1 % a third of one
+    cases.step_case(tmp_path / "step.dat", cases.FAST, cases.SLOW, start_error=start_error)
+    if settled:
+        assert run("step", tmp_path)["overshoot_pct"] == pytest.approx(overshoot_of(cases.FAST[0]), abs=1.0)
+    else:
+        with pytest.raises(measure.MeasureError, match="had not settled"):
+            run("step", tmp_path)
+
+
+def test_step_needs_two_modulation_cycles_after_the_return(tmp_path):
+    cases.step_case(tmp_path / "step.dat", cases.FAST, cases.SLOW, end=cases.STEP_DOWN + 5e-6)
+    with pytest.raises(measure.MeasureError, match="after the return"):
+        run("step", tmp_path)
+
+
 def test_startup_known_answer(tmp_path):
     cases.startup_case(tmp_path / "startup.dat")
     figures = run("startup", tmp_path)
@@ -114,10 +198,15 @@ def test_startup_known_answer(tmp_path):
 
 # Bad inputs
 
-@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_time.dat", "backwards.dat"])
-def test_bad_tables_fail(tmp_path, name):
+@pytest.mark.parametrize("name, reason", [
+    ("garbled.dat", "not a number"),
+    ("short_row.dat", "rows do not match"),
+    ("no_time.dat", "does not start with time"),
+    ("backwards.dat", "time goes backwards"),
+])
+def test_bad_tables_fail(tmp_path, name, reason):
     shutil.copy(os.path.join(CASES, name), tmp_path / "lock.dat")
-    with pytest.raises(waveform.WaveformError):
+    with pytest.raises(waveform.WaveformError, match=reason):
         run("lock", tmp_path)
 
 
@@ -142,4 +231,6 @@ def test_command_line_exit_status(tmp_path, capsys):
     assert post.main(["post", "lock", str(tmp_path)]) == 1
     cases.lock_case(tmp_path / "lock.dat")
     assert post.main(["post", "lock", str(tmp_path)]) == 0
-    assert "f_mhz = 3.99" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "f_mhz = 3.99" in output
+    assert "ripple_pct = 0.30" in output
