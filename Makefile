@@ -2,14 +2,15 @@
 # Makefile  Benches, tests and sign-off of Taflo
 # ----------------------------------------------------------------------------
 
-SIGNOFF ?= signoff
-PYTHON  ?= python3
-CONFIG  := signoff/taflo.toml
-CORNER  ?= tt
+SIGNOFF   ?= signoff
+PYTHON    ?= python3
+PYTHON_EXE ?= python3
+CONFIG    := signoff/taflo.toml
+CORNER    ?= tt
 
-BENCHES := lock step amplifier startup trimmed core_tc converter divider oscillator reference
+BENCHES := lock step amplifier chopper startup trimmed reach core_values core_tc converter divider oscillator reference
 
-.PHONY: all test unit signoff pending $(BENCHES)
+.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple $(BENCHES)
 
 all: test
 
@@ -17,17 +18,50 @@ all: test
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# Drawn core
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+
+# Extracted core with the generic-poly body capacitance
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) tools/core_extracted.py
+
+# Layout picture
+picture: layout
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds --png doc/core_layout.png
+
+# Records outside CI
+span:
+	$(PYTHON) tools/corner_span.py span --document doc/corners.rst
+
+crossings:
+	$(PYTHON) tools/corner_span.py crossings --document doc/corners.rst
+
+end_mismatch:
+	$(SIGNOFF) sim $(CONFIG) trimmed --corner ss_cold --samples 5 --at vdd=1.62 --at temp=0
+	$(SIGNOFF) sim $(CONFIG) trimmed --corner ff_hot --samples 5 --at vdd=1.98 --at temp=70
+
+ripple:
+	$(SIGNOFF) sim $(CONFIG) lock --corner ff_hot --samples 5
+
 # Measurement tests
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off, then the open list
-signoff:
+signoff: extracted
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: unit extracted
+	status=0; \
+	for config in signoff/core.toml $(CONFIG); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status

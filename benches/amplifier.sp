@@ -136,14 +136,14 @@ while phase lt 2
   dc vshift 0.24 0.74 0.05
   let balance_sweep = (v(xamp.x) - v(xamp.mirror))*1e3
   let offset_sweep = (v(inn) - v(inp))*1e3
-  let balance_worst = vecmax(abs(balance_sweep))
-  let offset_worst = vecmax(abs(offset_sweep))
+  let balance_worst = 0
+  let offset_worst = 0
   let index = 0
   while index lt length(balance_sweep)
-    if abs(balance_sweep[index]) ge balance_worst
+    if abs(balance_sweep[index]) gt abs(balance_worst)
       let balance_worst = balance_sweep[index]
     end
-    if abs(offset_sweep[index]) ge offset_worst
+    if abs(offset_sweep[index]) gt abs(offset_worst)
       let offset_worst = offset_sweep[index]
     end
     let index = index + 1

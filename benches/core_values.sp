@@ -7,10 +7,12 @@ Taflo core values for the design equation
 *   0 to 20 us   pair 1 on VREF, RESET, TRANSFER and CHARGE_B high, VREF
 *                held by a source at two levels and a current stepped into
 *                VFVC, for R_H, I_R, R_G and I_F from two points each
-*   20 to 28 us  pairs 2 and 3 on VREF in turn, VREF and the test current
-*                held, for I_R and I_F of each rotation state
-*   30 to 31 us  one charge window on C alone, for C from the ramp slope
-*   31 to 32 us  one charge window on C and C_H together, for C_H
+*   20 to 36 us  pairs 2 and 3 on VREF in turn, 8 us each, VREF and the
+*                test current held, for I_R and I_F of each rotation state
+*                (B settles through R_G's strip capacitance, about 2 us at
+*                code 63)
+*   38 to 39 us  one charge window on C alone, for C from the ramp slope
+*   39 to 40 us  one charge window on C and C_H together, for C_H
 * The loop sees the mean currents over the three rotation states, so
 * m_ratio is mean I_F over mean I_R, and m_static_ratio is that of pair 1
 * alone, as a die without rotation would have it.
@@ -42,12 +44,12 @@ xcode CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD code_drive first={code} second={co
 
 * Phases, 1 ns edges through 10 kOhm
 * CHARGE_B is CHARGE inverted and delayed by 2 ns.
-Vreset    RESET_DRIVE    0 PWL(0 {vdd} 30u {vdd} 30.001u 0)
-Vtransfer TRANSFER_DRIVE 0 PWL(0 {vdd} 30u {vdd} 30.001u 0 31.1u 0 31.101u {vdd})
-Vcharge   CHARGE_DRIVE   0 PWL(0 0 30.5u 0 30.501u {vdd} 31u {vdd} 31.001u 0
-+                              31.5u 0 31.501u {vdd} 32u {vdd} 32.001u 0)
-Vcharge_b CHARGE_B_DRIVE 0 PWL(0 {vdd} 30.502u {vdd} 30.503u 0 31.002u 0 31.003u {vdd}
-+                              31.502u {vdd} 31.503u 0 32.002u 0 32.003u {vdd})
+Vreset    RESET_DRIVE    0 PWL(0 {vdd} 38u {vdd} 38.001u 0)
+Vtransfer TRANSFER_DRIVE 0 PWL(0 {vdd} 38u {vdd} 38.001u 0 39.1u 0 39.101u {vdd})
+Vcharge   CHARGE_DRIVE   0 PWL(0 0 38.5u 0 38.501u {vdd} 39u {vdd} 39.001u 0
++                              39.5u 0 39.501u {vdd} 40u {vdd} 40.001u 0)
+Vcharge_b CHARGE_B_DRIVE 0 PWL(0 {vdd} 38.502u {vdd} 38.503u 0 39.002u 0 39.003u {vdd}
++                              39.502u {vdd} 39.503u 0 40.002u 0 40.003u {vdd})
 Rreset    RESET_DRIVE    RESET    10k
 Rtransfer TRANSFER_DRIVE TRANSFER 10k
 Rcharge   CHARGE_DRIVE   CHARGE   10k
@@ -56,10 +58,10 @@ Rcharge_b CHARGE_B_DRIVE CHARGE_B 10k
 * Pair selection, pair 1 then 2 then 3 on VREF, 3 ns break-before-make
 Vref1  REF1_DRIVE  0 PWL(0 {vdd} 20u {vdd} 20.001u 0)
 Vfeed1 FEED1_DRIVE 0 PWL(0 0 20.003u 0 20.004u {vdd})
-Vref2  REF2_DRIVE  0 PWL(0 0 20.003u 0 20.004u {vdd} 24u {vdd} 24.001u 0)
-Vfeed2 FEED2_DRIVE 0 PWL(0 {vdd} 20u {vdd} 20.001u 0 24.003u 0 24.004u {vdd})
-Vref3  REF3_DRIVE  0 PWL(0 0 24.003u 0 24.004u {vdd})
-Vfeed3 FEED3_DRIVE 0 PWL(0 {vdd} 24u {vdd} 24.001u 0)
+Vref2  REF2_DRIVE  0 PWL(0 0 20.003u 0 20.004u {vdd} 28u {vdd} 28.001u 0)
+Vfeed2 FEED2_DRIVE 0 PWL(0 {vdd} 20u {vdd} 20.001u 0 28.003u 0 28.004u {vdd})
+Vref3  REF3_DRIVE  0 PWL(0 0 28.003u 0 28.004u {vdd})
+Vfeed3 FEED3_DRIVE 0 PWL(0 {vdd} 28u {vdd} 28.001u 0)
 Rref1  REF1_DRIVE  SELECT_REF1  10k
 Rfeed1 FEED1_DRIVE SELECT_FEED1 10k
 Rref2  REF2_DRIVE  SELECT_REF2  10k
@@ -77,8 +79,8 @@ xcore VDD 0 PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 * Hold the second level 16 us: the strips' substrate capacitance settles
 * the hold current with a time constant of about 1 us at code 63. The
 * rotation states keep VREF where it is, so only B settles after them.
-Vhold VREF 0 PWL(0 0.45 4u 0.45 4.1u 0.55 28u 0.55 28.1u 0.45)
-Itest 0 VFVC PWL(0 0 4u 0 4.1u 200n 28u 200n 28.1u 0)
+Vhold VREF 0 PWL(0 0.45 4u 0.45 4.1u 0.55 36u 0.55 36.1u 0.45)
+Itest 0 VFVC PWL(0 0 4u 0 4.1u 200n 36u 200n 36.1u 0)
 
 * Amplifier as a follower at the level of VREF, for its input offset
 * It comes third, as in the macro, so it has the macro's mismatch draw.
@@ -106,17 +108,21 @@ XLOAD VDD VFVC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58
 .control
 set num_threads=1
 save v(follow_in) v(follow_out) v(vref) v(vfvc) v(xcore.b) v(xcore.a) i(vhold) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcore.high5) v(xcore.high4) v(xcore.high3) v(xcore.high2) v(xcore.high1) v(xcore.high0) v(xcore.generic5) v(xcore.generic4) v(xcore.generic3) v(xcore.generic2) v(xcore.generic1) v(xcore.generic0)
-tran 10n 32.1u 0 10n
+tran 10n 40.1u 0 10n
 * Samples on a 10 ns grid, index = time/10 ns
 linearize
 
-* Two points on each string, pair 1 on VREF
+* Readings averaged over the 0.5 us before each point
+* Average, not single samples: on the extracted core the hold current
+* alternates by tenths of a nA between consecutive time points.
+let i_hold = i(vhold)
+let v_b = v(xcore.b)
 let v_h1 = v(vref)[390]
-let i_h1 = i(vhold)[390]
+let i_h1 = mean(i_hold[340,389])
 let v_h2 = v(vref)[1990]
-let i_h2 = i(vhold)[1990]
-let v_g1 = v(xcore.b)[390]
-let v_g2 = v(xcore.b)[1990]
+let i_h2 = mean(i_hold[1940,1989])
+let v_g1 = mean(v_b[340,389])
+let v_g2 = mean(v_b[1940,1989])
 let r_h = (v_h2 - v_h1)/(i_h1 - i_h2)
 let i_r = i_h1 + v_h1/r_h
 let r_g = (v_g2 - v_g1)/200e-9
@@ -125,10 +131,10 @@ let i_f = v_g1/r_g
 * Currents of the rotation states, at the second level
 let i_r1 = i_h2 + v_h2/r_h
 let i_f1 = v_g2/r_g - 200e-9
-let i_r2 = i(vhold)[2390] + v(vref)[2390]/r_h
-let i_f2 = v(xcore.b)[2390]/r_g - 200e-9
-let i_r3 = i(vhold)[2790] + v(vref)[2790]/r_h
-let i_f3 = v(xcore.b)[2790]/r_g - 200e-9
+let i_r2 = mean(i_hold[2740,2789]) + v(vref)[2790]/r_h
+let i_f2 = mean(v_b[2740,2789])/r_g - 200e-9
+let i_r3 = mean(i_hold[3540,3589]) + v(vref)[3590]/r_h
+let i_f3 = mean(v_b[3540,3589])/r_g - 200e-9
 let m_static = i_f/i_r
 let m = (i_f1 + i_f2 + i_f3)/(i_r1 + i_r2 + i_r3)
 let i_r = (i_r1 + i_r2 + i_r3)/3
@@ -151,10 +157,10 @@ let switch_g = share_g[390]
 
 * Ramp slopes, C alone then C with C_H
 let ramp = v(xcore.a) - v(xcore.b)
-let ramp_c1 = ramp[3060]
-let ramp_c2 = ramp[3090]
-let ramp_ch1 = ramp[3160]
-let ramp_ch2 = ramp[3190]
+let ramp_c1 = ramp[3860]
+let ramp_c2 = ramp[3890]
+let ramp_ch1 = ramp[3960]
+let ramp_ch2 = ramp[3990]
 let c = i_f3*0.3e-6/(ramp_c2 - ramp_c1)
 let c_both = i_f3*0.3e-6/(ramp_ch2 - ramp_ch1)
 let c_hold = c_both - c
@@ -162,7 +168,7 @@ let c_hold = c_both - c
 * Follower offset, output less input, settled in each chopper phase
 * The loop locks at V_FVC = V_REF - offset, which adds -offset/I_R to R_EFF.
 let offset_static = v(follow_out)[1990] - v(follow_in)[1990]
-let offset_other = v(follow_out)[2790] - v(follow_in)[2790]
+let offset_other = v(follow_out)[3590] - v(follow_in)[3590]
 let offset = (offset_static + offset_other)/2
 let f_equation = 4*m/(2*c*(r_eff - offset/i_r))
 let f_static = 4*m_static/(2*c*(r_h - m_static*r_g - offset_static/i_r))

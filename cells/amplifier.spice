@@ -27,15 +27,16 @@
 * still rises with INP. The divider toggles the phase four times per
 * converter period with a few ns of break-before-make, and C_C averages
 * the two signs. On ten seeds at tt the chopper bench gives 3.0 mV sigma
-* with CHOP held and 0.22 mV chopped (schematic).
+* with CHOP held and 0.19 mV chopped (schematic).
 *
 * What chopping leaves:
 *   balance   X less MIRROR has the same sign in both phases. It gives
 *             b/A_1 of offset, and at each toggle the pair drains swap
 *             between the X and MIRROR levels and pump C_D*b into X:
 *             together about 0.07 mV of input offset per mV of b. Stage 2
-*             and its bias are L = 8 units for this: 2x lower CLM (b moves
-*             -3.4 mV per V of OUT) and 2x lower b mismatch (1 mV sigma).
+*             and its bias are L = 8 units for this: half the CLM (b moves
+*             -3.4 mV per V of OUT, not -7.7) and less mismatch (b sigma
+*             1.2 mV on ten seeds, 2.0 mV with L = 2).
 *             At the ring's 4 MHz CTRL (0.74 to 1.11 V over the corners)
 *             b is -0.3 to -1.9 mV.
 *   switches  Each load switch's channel charge reaches X, and the kit
@@ -79,7 +80,8 @@ XTAIL4 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58
 * About 70 kOhm (57 to 99 over the corners): each pin's switches see a
 * few fF at the edges, not C_H on one pin and VREF's string on the other,
 * so channel charge splits alike on both. Without them 0.15 fC a period
-* went from VREF to VFVC.
+* went from VREF to VFVC. Each puts about 7 fF of channel from its pin to
+* VDD.
 XISO_P INP VDD INP_LOCAL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XISO_N INN VDD INN_LOCAL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -110,20 +110,6 @@ XSR A RESET B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 XC A B sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCH VFVC B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* Wire loads
-* Estimated as 0.1 fF/um of met2 over field for the route lengths of the
-* core floor plan (mirror array beside the switches, C and C_H above them,
-* the two resistor arrays below), and on B 12 fF more for the met3 bottom
-* plates over field.
-Cwire_feed FEED VSS 3f
-Cwire_pair1 PAIR1 VSS 1f
-Cwire_pair2 PAIR2 VSS 1f
-Cwire_pair3 PAIR3 VSS 1f
-Cwire_a    A    VSS 3f
-Cwire_b    B    VSS 20f
-Cwire_vfvc VFVC VSS 2f
-Cwire_vref VREF VSS 8f
-
 .ends core
 
 * Mirror unit, 100 nA, W=1 L=20 under a W=1 L=2 cascode
@@ -139,9 +125,11 @@ XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 .ends core_inverter
 
 * R_H strip, high poly 1.41 um
-* 110.55 um sets 4.000 MHz at code 22 at tt.
+* 108.57 um places the range so that ss with low passives and ff with
+* high passives both keep their codes, under three-sigma mismatch, inside
+* 0.5 to 62.5. Code 22 then gives about 4.01 MHz at tt.
 .subckt core_high1 TOP BOTTOM VSS
-XR TOP BOTTOM VSS sky130_fd_pr__res_high_po_1p41 l=110.55
+XR TOP BOTTOM VSS sky130_fd_pr__res_high_po_1p41 l=108.57
 .ends core_high1
 
 * R_H strips in binary series groups
@@ -182,16 +170,15 @@ X3 LOWER BOTTOM VSS core_high1
 .ends core_high69
 
 * R_G strip, generic poly 1.5 um
-* 222.68 um sets k. At 1.5 um rather than 1.0 um the poly width shift of the
+* The kit's res_generic_po has two terminals and no capacitance to the
+* substrate, and Magic extracts none for its body. The extracted netlist
+* that the benches simulate gets the strip's 35 fF over field oxide,
+* half at each end, from tools/core_extracted.py, or B reads far too soft.
+* 218.69 um sets k. At 1.5 um rather than 1.0 um the poly width shift of the
 * transistor corner moves R_G by 1.5 % instead of 2.3 %, which keeps all ten
 * corners inside the trim range.
 .subckt core_generic1 TOP BOTTOM VSS
-* The kit's res_generic_po has two terminals and no capacitance to the
-* substrate. Add the strip's 36 fF over field oxide (0.106 fF/um2, as the
-* kit's high-poly model takes it) half at each end, or B reads far too soft.
-XR TOP BOTTOM sky130_fd_pr__res_generic_po w=1.5 l=222.68
-Cwire_top    TOP    VSS 17.9f
-Cwire_bottom BOTTOM VSS 17.9f
+XR TOP BOTTOM sky130_fd_pr__res_generic_po w=1.5 l=218.69
 .ends core_generic1
 
 * R_G strips in binary series groups

@@ -144,3 +144,120 @@ their outcome in this project.
        each worth about 1.4 % of frequency, so three sigma does not fit.
        The mismatch runs of the search are not built. Both are listed in
        ``signoff/pending`` (``search_end_mismatch``).
+
+3. Review of the first cut
+==========================
+
+The first cut was run with decks and a frequency measurement kept outside
+the project. The table below gives the three cases found there and their
+outcome in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - At ff_hot the loop at code 0 locked at 4.004 MHz and at ss_cold
+       code 63 gave 3.927 MHz, while ten seeds of the core's block bench
+       at tt gave a frequency sigma of 3.4 %, about ten codes at three
+       sigma. Dies at the end corners stay outside ±3 % after trim.
+     - Blocks the ±3 % requirement at the process ends
+     - The six mirror units rotate in three pairs, once per converter
+       period, and the op-amp is chopped once per VCO cycle, both clocked
+       from the divider. The strips were shortened by 0.8 % to centre the
+       range between the end corners.
+     - Row ``trim_reach`` (bench ``reach``, five seeds at ss_cold and
+       ff_hot), the mismatch and corner-span tables of
+       ``doc/corners.rst``, and the closed-loop runs at the end corners
+       under mismatch (``make end_mismatch``).
+   * - 12
+     - The sign-off took about 230 CPU-minutes, more than CI's 120 minutes
+       on a two-core machine.
+     - Blocks every landing on such a machine
+     - The lock bench ends at 80 µs, the step bench runs at a charge
+       tolerance of 0.1 fC with a shorter timeline, and the trimmed bench's
+       loop runs end at 55 µs.
+     - The user plus system CPU time of each CI run, recorded in the
+       README.
+   * - 13
+     - A supply step from 1.80 to 1.70 V in 1 µs raises the frequency by
+       about 5 % for about 15 µs.
+     - Degrades the clock during supply steps
+     - Not built. A line-transient bench with a stretch row comes with the
+       datasheet.
+     - None yet. Listed in ``signoff/pending`` (``line_transient``).
+
+4. Review of the mismatch cancellation
+======================================
+
+The plan's mismatch cancellation was read against the specification and
+the rest of the plan. The table below gives the five cases found and their
+outcome in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - A make-before-break rotation moves several femtocoulombs a period
+       from VREF to FEED, against about 0.03 fC of allowed variation.
+     - Blocks the frequency after trim
+     - Break-before-make selection gates with a gap of 6 to 10 ns, and the
+       rotation moves late in the charge window while FEED is near VREF.
+     - Bench ``vref_charge`` at every corner prints the charge leaving VREF
+       per period at 1.62 and 1.98 V and at 0 and 70 °C (row
+       ``vref_charge``), and bench ``divider`` prints the selection gap
+       and checks the rotation order (``select_gap_ns``,
+       ``select_errors``).
+   * - 15
+     - A six-period frequency window reads a 35 % overshoot near the
+       fastest loop's crossover as about 24 %.
+     - The step overshoot row stops catching failures
+     - Overshoot from single converter periods with the ripple pattern
+       recorded before the step subtracted, settling from the mean over
+       the twelve-cycle modulation cycle.
+     - Known-answer test with a synthetic 35 % overshoot under a
+       twelve-cycle ripple pattern in ``tests/test_measure.py``, and the
+       rows ``step_overshoot`` and ``step_settle``.
+   * - 16
+     - Rotation and chopping leave the systematic shifts, from the 0.2 V
+       drain difference between VREF and FEED units and from a first stage
+       whose output sits away from its diode voltage.
+     - Keeps trim reach short by about a code
+     - Long stage-2, bias and load devices in the op-amp keep the first
+       stage within about 2 mV of balance over the locked CTRL range, and
+       the span is broken into its parts.
+     - Rows ``amplifier_balance`` and ``chopped_offset``, row
+       ``trim_reach``, and the corner-span table of ``doc/corners.rst``.
+       The cascode gain has no bench of its own yet and is listed in
+       ``signoff/pending`` (``cascode_gain``).
+   * - 17
+     - The chopped offset and the zero resistor's proportional path put a
+       deterministic ripple of about four times its ±0.5 % budget on
+       single output periods.
+     - Degrades single periods
+     - Chopping once per VCO cycle, clear of TRANSFER, and an offset
+       reduced by chopping to a sigma of about 0.2 mV on the amplifier's
+       own bench.
+     - Stretch row ``ripple_stretch`` on the lock bench at every corner,
+       and the ripple run on five seeds at ff_hot (``make ripple``).
+   * - 18
+     - Six off selection switches leak between VREF and FEED at ff and
+       70 °C, about 1.5 % of frequency per nanoampere.
+     - Risk to the frequency after trim at ff_hot
+     - An off switch has its gate at VSS and both terminals at 0.26 V or
+       more, so minimum-length switches leak about 0.5 pA through their
+       junctions. The plan's long channel was not needed and would have
+       added channel charge.
+     - Bench ``switch_leakage`` at every corner (row ``switch_leakage``,
+       5 pA), and ``f_trimmed`` at 70 °C.

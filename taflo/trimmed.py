@@ -29,7 +29,7 @@ TARGET = 4.0e6
 TRIM_CODES = 64
 REFERENCE_VDD = 1.8
 REFERENCE_TEMP = 27.0
-LOOP_TIME = "60u"
+LOOP_TIME = "55u"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
@@ -135,9 +135,9 @@ def pick_code(corner):
 def loop_frequency(corner, code, vdd, temp):
     """Locked frequency of the whole loop from transistors, in hertz.
 
-    The loop locks within 35 us at every corner and settles to 0.05 % by
-    50 us, so the lock bench runs for LOOP_TIME and is read on its last
-    ten converter periods.
+    The loop locks within 35 us at every corner, so the lock bench runs for
+    LOOP_TIME and is read on its last three modulation cycles (36 VCO
+    cycles).
     """
     folder, _ = corner.run("lock.sp", vdd, temp, {"code": code, "tstop": LOOP_TIME})
     return post.lock(folder)["f_mhz"] * 1e6
