@@ -7,10 +7,11 @@
 Taflo design failures
 =======================
 
-Each failure below was met in simulation of the schematics while the first
-cut was designed. The section gives the block, what was seen, its cause and
-the fix that was kept. Its figures come from those development runs of the
-schematic in ngspice, not from the CI run, which does not make them again.
+Each failure below was met in simulation while the design was worked out.
+The section gives the block, what was seen, its cause and the fix that was
+kept. Its figures come from those development runs in ngspice, of the
+schematic unless a note names the extracted core, not from the CI run,
+which does not make them again.
 
 1. Reference
 ============
@@ -47,6 +48,30 @@ With the second stage at the tail current (100 nA) its gate node fell to VSS
 on large input steps and OUT overshot by 40 %. The second stage now runs at
 1.5 times the tail current (150 nA).
 
+2.2 Chopper charge between the pins
+-----------------------------------
+
+The first chopped cut, with minimum switches wired straight to INP and INN
+and the L = 2 µm second stage, left a chopped offset sigma of 0.20 mV on ten
+seeds at tt, a charge sigma of 0.07 fC per period on the pins, and a
+systematic 0.15 fC per period from VREF to VFVC once INN saw a string like
+R_H. The channel charge split differently on C_H and on the string, and the
+pair drains, which swap between the X and MIRROR levels at each toggle,
+pumped their capacitance times the first stage's imbalance into X.
+Always-on isolation devices on both pins brought the systematic charge
+under 0.01 fC and its sigma to 0.03 fC per period. Stage 2, bias and load
+units of L = 8 µm halve the imbalance's slope with OUT and cut its spread.
+
+2.3 Chopper bench read too early
+--------------------------------
+
+The chopper bench first read the offset at 8 to 10 µs, but the follower
+settles with a time constant of about 3 µs through the zero resistor's
+doublet, and one seed read 0.47 mV against 0.79 mV settled. The bench now
+reads over 20 to 24 µs. Capacitance added on the pair gates halved the
+charge sigma but made the gates a 9 MΩ switched resistor between VFVC and
+VREF, and was dropped.
+
 3. Core
 =======
 
@@ -74,6 +99,27 @@ nanosecond of overlap. A weaker B switch (L = 0.5 µm) made the loss larger
 (−0.47 % against −0.27 %) through its own channel charge and was dropped.
 The divider keeps the overlap between 0.6 and 1.2 ns over the corners
 (``make_ns`` of its bench).
+
+3.4 Pair currents read from single samples
+------------------------------------------
+
+On the extracted core the hold current of ``core_values`` alternated by
+tenths of a nA between consecutive time points, and the mirror ratio of the
+three rotation states, each read from one sample, scattered by 0.25 % at
+ss_cold and code 63 against 0.03 % at tt. The bench now averages every
+reading over the 0.5 µs before its point, and holds each rotation state
+8 µs so that B settles through R_G's strip capacitance.
+
+3.5 Trim range moved by the rotation and by extraction
+------------------------------------------------------
+
+With the rotation, ff with high passives needed code 0.51 by the design
+equation, which leaves nothing for mismatch. Shortening both strips by
+0.8 % moved every corner up by 0.8 code, and the extracted core then moved
+the frequency down by 0.4 % and ff_hot back to codes 0.24 to 0.42 on five
+seeds. Both strips are now 1.8 % shorter than in the first cut (R_H
+108.57 µm, R_G 218.69 µm), and the end corners need codes 0.81 to 1.07
+(ff_hot) and 61.4 to 61.79 (ss_cold) on five seeds of the extracted core.
 
 4. Oscillator
 =============
@@ -143,6 +189,21 @@ an arbitrary value from the operating point, because the slave is open only
 while CLK_B is high. A second clear transistor pulls the slave node low
 while EN is low, so the clear no longer depends on the clock.
 
+5.4 Rotation counter flipped by coarse time steps
+-------------------------------------------------
+
+The first rotation counter was a ring of static flops, each latch with a
+clocked keeper, on phases that came once per converter period (S2 with CLK
+for the masters, S1 with CLK for the slaves). In the closed loop its state
+stopped being one-hot within a few periods, two pairs fed VREF at once, and
+the loop fell to the ring's floor frequency. In the lock bench's time steps
+of up to 20 ns a step spanned the slave's clock edge, and the kick through
+the slave stage's gates flipped the master latch. With a 1 ns step limit
+the same circuit worked. The counter's flops are now the Johnson
+counter's own cell, clocked every VCO cycle on CLK_B and CLK, with an input
+that holds their own output except in S1, so every node is refreshed each
+cycle and stores on a driven gate.
+
 6. Loop benches
 ===============
 
@@ -174,6 +235,14 @@ Under mismatch the code picked from the core's block bench gave 3.71 to
 load transistors before the core, so its core differed from the core in
 the loop. The block bench now places the reference and the core first, in
 the order of the macro.
+
+6.4 Charge tolerance changed during a run
+-----------------------------------------
+
+Starting the step bench at a charge tolerance of 1 fC and tightening it
+to 0.1 fC after lock, with ngspice's ``stop`` and ``resume``, ended the
+run at the stop with ``Too many iterations without convergence``. The step
+bench runs at 0.1 fC throughout.
 
 7. Benches
 ==========

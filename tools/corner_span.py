@@ -23,6 +23,7 @@ offset and the drawn MIM capacitance.
 
 import argparse
 import concurrent.futures
+import hashlib
 import math
 import os
 import re
@@ -39,6 +40,7 @@ from taflo import reach, trimmed  # noqa: E402
 CONFIG = "runs/corners.toml"
 VALUES = "core_values"
 OUT = "build/corners"
+SOURCES = ["cells", "benches", "taflo"]
 JOBS = 2
 CODES = list(range(trimmed.TRIM_CODES))
 NOMINAL_CODE = 22
@@ -175,11 +177,32 @@ def read_figures(path):
     return figures
 
 
+def sources():
+    """Digest of the cells, benches and command benches that the runs read."""
+    digest = hashlib.sha256()
+    for folder in SOURCES:
+        for name in sorted(os.listdir(os.path.join(ROOT, folder))):
+            path = os.path.join(ROOT, folder, name)
+            if os.path.isfile(path):
+                digest.update(name.encode())
+                with open(path, "rb") as source:
+                    digest.update(source.read())
+    return digest.hexdigest()
+
+
 def run_all(runs):
-    """Run the simulations, at most JOBS at once, and return them in order."""
+    """Run the simulations, at most JOBS at once, and return them in order.
+
+    Refuse the results if a cell or bench changed while they ran, since the
+    tables would then mix two circuits.
+    """
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
+    before = sources()
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return list(pool.map(Run.start, runs))
+        finished = list(pool.map(Run.start, runs))
+    if sources() != before:
+        raise SpanError(f"{', '.join(SOURCES)} changed while the runs ran; run again")
+    return finished
 
 
 def need(run, figures, names):
