@@ -17,7 +17,11 @@ integrates the difference and drives a five-stage current-starved ring
 until the converter's held voltage equals VREF. The reference current then
 cancels, and f = n·M/(2·C·R_EFF) with n = 4, M = 2 and
 R_EFF = R_H − M·R_G, where a generic-poly string R_G under the bottom plate
-of both capacitors cancels the temperature coefficient of R_H.
+of both capacitors cancels the temperature coefficient of R_H. The six
+mirror units rotate in three pairs, one pair feeding VREF each converter
+period, and the op-amp is chopped every VCO cycle, so that neither the
+mirror's nor the op-amp's mismatch sets the frequency. The core is drawn
+by a script and every bench simulates its extracted netlist.
 
 ## 1. Design
 
@@ -31,24 +35,24 @@ sets the ring's floor current, a line the diagram leaves out.
         EN                                   CODE5..CODE0
         |                                          |
   +-----v------+   PBIAS, PCASC    +---------------v---------------+
-  | reference  |------------------>| core                          |
-  +-----+------+                   |  I_R into R_H        -> VREF  |---+
-        |                          |  I_F into C, C_H, R_G -> VFVC |-+ |
+  | reference  |------------------>| core (drawn)                  |
+  +-----+------+                   |  pair on VREF  -> I_R*R_H     |---+ VREF
+        |                          |  pairs on FEED -> C, C_H, R_G |-+ | VFVC
         | NBIAS                    +---------------^---------------+ | |
-        |                                          | CHARGE, CHARGE_B | |
-        |                                          | TRANSFER, RESET  | |
+        |                    CHARGE, CHARGE_B, TRANSFER, RESET,      | |
+        |                    SELECT_REF1..3, SELECT_FEED1..3         | |
         |                          +---------------+---------------+ | |
-        |                          | divider, divide by four       | | |
-        |                          +---------------^---------------+ | |
-        |                                          | CLK, CLK_B       | |
-        |      +------------+      CTRL    +-------+-------+         | |
+        |                          | divider: four phases, chopper | | |
+        |                          | toggle, pair rotation         | | |
+        |                          +---+-----------^---------------+ | |
+        |               CHOP, CHOP_B   |           | CLK, CLK_B      | |
+        |      +------------+<---------+   +-------+-------+         | |
         +----->| amplifier  |------------->| oscillator    |--> OUT  | |
-               +--^------^--+              +---------------+         | |
+               +--^------^--+   CTRL       +---------------+         | |
                INN|   INP|                                           | |
-                  |      +----------------------------- VFVC ---------+ |
-                  +------------------------------------ VREF -----------+
+                  |      +-------------------------------------------+ |
+                  +----------------------------------------------------+
 ```
-
 ### 1.2 Blocks and ports
 
 The blocks and their ports are listed below.
@@ -56,17 +60,58 @@ The blocks and their ports are listed below.
 | Block | Contents | Ports |
 |---|---|---|
 | reference | weak-inversion beta multiplier with R_S in high poly, start-up kick, enable, cascode bias | VDD VSS EN PBIAS PCASC NBIAS |
-| core | mirror pair (I_R = 200 nA, I_F = 400 nA), R_H and R_G strings trimmed by one 6-bit code, steering, transfer and reset switches, C = 1 pF, C_H = 0.5 pF | VDD VSS PBIAS PCASC CODE5..CODE0 CHARGE CHARGE_B TRANSFER RESET VREF VFVC |
-| amplifier | two-stage Miller op-amp, PMOS input, constant-gm bias, zero resistor in series with C_C | VDD VSS EN NBIAS INP INN OUT |
+| core | six mirror units in three pairs (I_R = 200 nA, I_F = 400 nA) with pair selection switches, R_H and R_G strings trimmed by one 6-bit code, steering, transfer and reset switches, C = 1 pF, C_H = 0.5 pF | VDD VSS PBIAS PCASC CODE5..CODE0 CHARGE CHARGE_B TRANSFER RESET SELECT_REF1..3 SELECT_FEED1..3 VREF VFVC |
+| amplifier | two-stage Miller op-amp, PMOS input, constant-gm bias, zero resistor in series with C_C, chopped input pair and first-stage load | VDD VSS EN NBIAS INP INN CHOP CHOP_B OUT |
 | oscillator | five-stage current-starved ring, degenerated V-to-I with a floor current, two C-element restorers, two-phase clock, output buffer | VDD VSS EN NBIAS CTRL CLK CLK_B OUT |
-| divider | divide-by-four Johnson counter on clocked-inverter flops, phase decode | VDD VSS EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET |
+| divider | divide-by-four Johnson counter on clocked-inverter flops, phase decode, chopper toggle, three-state pair rotation, break-before-make gate drivers | VDD VSS EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET CHOP CHOP_B SELECT_REF1..3 SELECT_FEED1..3 |
 
 The macro `taflo` has the pins VDD, VSS, EN, CODE5 to CODE0 and OUT. A
 higher code gives a higher R_EFF and so a lower frequency. The nominal
-code is 22, which gives 4.000 MHz by the design equation on the core's
-block bench `core_values` at the typical corner. CLK and CLK_B are two non-overlapping phases taken from the ring's
+code is 22, which gives about 4.01 MHz by the design equation on the
+core's block bench `core_values` at the typical corner with the core
+extracted. CLK and CLK_B are two non-overlapping phases taken from the ring's
 taps, each about 30 % of a period with gaps of two stage delays, and the
 divider's state moves only inside CLK_B.
+
+### 1.3 Mismatch cancellation
+
+The divider's rotation counter moves the pair that feeds VREF once per
+converter period, late in the charge window while FEED sits near VREF, so
+over three periods every unit feeds VREF once and FEED twice and the mean
+mirror ratio holds no unit mismatch. CHOP is Q1 xor Q2 of the Johnson
+counter, so the op-amp's input pair and first-stage load swap every VCO
+cycle and never while TRANSFER is high, and the integrator averages the
+offset out. Both drive their switches through break-before-make gates
+with gaps of 6 to 10 ns. Ten fixed seeds of `core_values` at tt, from a
+development run of the extracted core, give the sigmas below, before
+(one rotation state, one chopper phase) and after (the means that the loop
+sees).
+
+| Figure | Before | After |
+|---|---|---|
+| mirror ratio M | 0.81 % | 0.03 % |
+| op-amp offset | 5.4 mV | 0.015 mV |
+| frequency by the design equation | 3.6 % | 0.12 % |
+
+The cancellation leaves a deterministic ripple on single output periods,
+and the frequency is therefore measured as the mean over whole
+modulation cycles of twelve VCO cycles. The corner span, the mismatch at
+the end corners and the crossed corners are in `doc/corners.rst`.
+
+### 1.4 Drawn core
+
+The core is drawn by `layout/core.py`, a klayout.db script run by
+`make layout`, which writes `build/gds/core.gds`. It places the mirror
+units in common centroid with dummies, both strings as interleaved arrays
+of straight strips with dummy strips at their edges, the switches and code
+inverters between them, and C and C_H as MIM on one bottom plate. The
+configuration `signoff/core.toml` checks it with the kit's KLayout deck,
+Magic and netgen, and its area is 146,380 µm² (`core.area_um2`).
+`make extracted` writes Magic's netlist and adds the body capacitance of
+the generic-poly strips, which Magic does not extract, and every bench of
+`signoff/taflo.toml` simulates that netlist.
+
+![Drawn core](doc/core_layout.png)
 
 ## 2. Results
 
@@ -131,28 +176,39 @@ and the five `logic_` rows, which need the search logic and its flow.
 
 ### 3.1 Tools
 
-Taflo needs ngspice, Python 3 with NumPy and pytest, GNU make and the
-SKY130 kit under `$PDK_ROOT`. Its sign-off is the machine's `signoff`
-command, which the project does not write or wrap. Only a run that ends in
-SIGNOFF PASS is signed off. Rows that are not met yet are listed in
-`signoff/pending`, and a run whose failures are all listed there ends in
-SIGNOFF OPEN.
+Taflo needs ngspice, Magic, netgen, Python 3 with NumPy, pytest and the
+KLayout module, GNU make and the SKY130 kit under `$PDK_ROOT`. Its
+sign-off is the machine's `signoff` command, which the project does not
+write or wrap. Only a run that ends in SIGNOFF PASS is signed off. Rows
+that are not met yet are listed in `signoff/pending`, and a run whose
+failures are all listed there ends in SIGNOFF OPEN.
 
 ### 3.2 Commands
 
 The main job is the lock bench at the typical corner, which prints the
-locked frequency (`f_mhz`), the lock time (`lock_us`) and the supply power
-after lock (`p_uw`):
+locked frequency (`f_mhz`), the lock time (`lock_us`), the supply power
+after lock (`p_uw`) and the peak deviation of single periods from the mean
+(`ripple_pct`):
 
     make lock
 
-The tests are the measurement tests and the whole sign-off run, followed by
-the list of open items:
+The tests are the measurement tests, the drawn core and its extraction,
+and the whole sign-off of both configurations, followed by the list of
+open items:
 
     make test
 
 Every bench runs alone at one corner with `make BENCH CORNER=NAME`, for
-example `make step CORNER=ff_hot`.
+example `make step CORNER=ff_hot`. The records that CI does not make are
+make targets, listed below.
+
+| Target | Record |
+|---|---|
+| `span` | corner span of the trim over the ten transistor and passive corners, and its parts, into `doc/corners.rst` |
+| `crossings` | each block's shortest bench at the crossed corners, into `doc/corners.rst` |
+| `end_mismatch` | the trimmed loop at ss_cold and ff_hot on five seeds |
+| `ripple` | the lock bench's ripple at ff_hot on five seeds |
+| `picture` | `doc/core_layout.png` from the drawn core |
 
 ## 4. Open items
 
