@@ -158,12 +158,358 @@ corner is given in section 3.2.
 
 .. generated span begin
 
+The table below gives, for each combination, the code needed for 4.000 MHz
+by the design equation and its parts in codes. It comes from the schematic,
+from ``signoff sim runs/corners.toml core_values --corner CORNER --schematic
+--at code=0,1,...,63`` for CORNER = tt and each combination, through codes 0
+and 63 as ``taflo.reach`` solves them. The ideal core (tt strings without
+their switches, M = 2, no offset, the drawn 0.9999 pF) needs code 24.62, and
+the parts of each row add to it to give the needed code. The last row gives
+the spread of each part over the ten combinations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Combination
+     - Needed code
+     - Sheet and MIM
+     - Poly width
+     - Switches
+     - Mirror ratio
+     - Op-amp offset
+     - Converter charge
+   * - tt
+     - 23.81
+     - +0.00
+     - +0.00
+     - -0.10
+     - -0.00
+     - +0.00
+     - -0.71
+   * - tt_low
+     - 58.67
+     - +35.15
+     - +0.00
+     - -0.01
+     - +0.00
+     - +0.00
+     - -1.09
+   * - tt_high
+     - 4.86
+     - -19.13
+     - +0.00
+     - -0.13
+     - -0.00
+     - +0.00
+     - -0.51
+   * - ss_low
+     - 64.13
+     - +35.15
+     - +5.56
+     - +0.01
+     - +0.00
+     - +0.00
+     - -1.22
+   * - ss_high
+     - 7.93
+     - -19.13
+     - +3.14
+     - -0.15
+     - +0.00
+     - +0.00
+     - -0.56
+   * - ff_low
+     - 53.70
+     - +35.15
+     - -5.07
+     - -0.02
+     - +0.00
+     - +0.00
+     - -0.98
+   * - ff_high
+     - 2.06
+     - -19.13
+     - -2.87
+     - -0.11
+     - -0.00
+     - +0.00
+     - -0.45
+   * - sf_low
+     - 58.75
+     - +35.15
+     - +0.00
+     - -0.01
+     - +0.00
+     - +0.00
+     - -1.02
+   * - sf_high
+     - 4.90
+     - -19.13
+     - +0.00
+     - -0.12
+     - -0.00
+     - +0.00
+     - -0.47
+   * - fs_low
+     - 58.60
+     - +35.15
+     - -0.00
+     - -0.01
+     - +0.00
+     - +0.00
+     - -1.16
+   * - fs_high
+     - 4.82
+     - -19.13
+     - -0.00
+     - -0.14
+     - +0.00
+     - +0.00
+     - -0.54
+   * - spread of the ten
+     -  
+     - 54.28
+     - 10.63
+     - 0.16
+     - 0.00
+     - 0.00
+     - 0.77
+
+The ten combinations need codes 2.06 (ff_high) to 64.13 (ss_low), a span of
+62.07 codes. The margin to code 0.5 is +1.56 codes and the margin to code
+62.5 is -1.63 codes. One code is 0.991 % of the period at the range centre
+at tt (0.990 to 0.992 % over the eleven corners).
+
+The table below gives the trim range of each corner from the same runs: the
+frequency by the equation at codes 0 and 63, one code as a share of the
+period at the range centre (the middle of the periods at codes 0 and 63),
+the largest and the smallest step of the period between neighbouring codes
+over that centre, the number of steps of 1 % or more, the largest and the
+smallest step with the mirror ratio and offset of one rotation state and one
+chopper phase (static), the drawn MIM capacitance from the kit's parameters
+at that corner and the equation's C at the nominal code 22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at code 0 (MHz)
+     - f at code 63 (MHz)
+     - One code (%)
+     - Largest step (%)
+     - Smallest step (%)
+     - Steps of 1 % or more
+     - Largest step, static (%)
+     - Smallest step, static (%)
+     - Drawn C (pF)
+     - Equation's C (pF)
+   * - tt
+     - 5.3734
+     - 2.8160
+     - 0.991
+     - 1.094 (31 to 32)
+     - 0.968
+     - 15
+     - 1.095 (31 to 32)
+     - 0.967
+     - 0.9999
+     - 1.0075
+   * - tt_low
+     - 7.3796
+     - 3.8693
+     - 0.991
+     - 1.115 (31 to 32)
+     - 0.962
+     - 15
+     - 1.115 (31 to 32)
+     - 0.961
+     - 0.8824
+     - 0.8900
+   * - tt_high
+     - 4.2804
+     - 2.2427
+     - 0.992
+     - 1.084 (31 to 32)
+     - 0.970
+     - 15
+     - 1.083 (31 to 32)
+     - 0.969
+     - 1.1244
+     - 1.1320
+   * - ss_low
+     - 7.6886
+     - 4.0340
+     - 0.990
+     - 1.142 (31 to 32)
+     - 0.955
+     - 15
+     - 1.143 (31 to 32)
+     - 0.954
+     - 0.8824
+     - 0.8905
+   * - ss_high
+     - 4.4568
+     - 2.3363
+     - 0.991
+     - 1.104 (31 to 32)
+     - 0.965
+     - 15
+     - 1.103 (31 to 32)
+     - 0.964
+     - 1.1244
+     - 1.1325
+   * - ff_low
+     - 7.0971
+     - 3.7191
+     - 0.991
+     - 1.094 (31 to 32)
+     - 0.968
+     - 15
+     - 1.093 (31 to 32)
+     - 0.967
+     - 0.8824
+     - 0.8894
+   * - ff_high
+     - 4.1189
+     - 2.1572
+     - 0.992
+     - 1.068 (31 to 32)
+     - 0.975
+     - 15
+     - 1.067 (31 to 32)
+     - 0.974
+     - 1.1244
+     - 1.1314
+   * - sf_low
+     - 7.3856
+     - 3.8715
+     - 0.991
+     - 1.108 (31 to 32)
+     - 0.964
+     - 15
+     - 1.109 (31 to 32)
+     - 0.964
+     - 0.8824
+     - 0.8895
+   * - sf_high
+     - 4.2831
+     - 2.2437
+     - 0.992
+     - 1.079 (31 to 32)
+     - 0.972
+     - 15
+     - 1.079 (31 to 32)
+     - 0.970
+     - 1.1244
+     - 1.1315
+   * - fs_low
+     - 7.3740
+     - 3.8672
+     - 0.990
+     - 1.123 (31 to 32)
+     - 0.960
+     - 15
+     - 1.122 (31 to 32)
+     - 0.959
+     - 0.8824
+     - 0.8905
+   * - fs_high
+     - 4.2778
+     - 2.2418
+     - 0.991
+     - 1.090 (31 to 32)
+     - 0.968
+     - 15
+     - 1.089 (31 to 32)
+     - 0.967
+     - 1.1244
+     - 1.1325
+
+The largest step is 1.142 % of the range centre, at ss_low from code 31 to
+32, not under the 1 % limit. With the ratio and offset of one rotation state
+and one chopper phase in place of the means, the largest step is 1.143 %, at
+ss_low from code 31 to 32, not under the limit.
+
 .. generated span end
 
 4. Mismatch
 ===========
 
 .. generated mismatch begin
+
+The table below gives the code needed for 4.000 MHz at the two locked end
+corners under mismatch, 5 fixed seeds each, from the schematic, by ``signoff
+sim runs/corners.toml reach --corner CORNER --schematic --samples 5`` (bench
+``reach``, the design equation from ``core_values`` at codes 0 and 63 at 1.8
+V and 27 °C). The nominal code is that of the same transistor and passive
+corner without mismatch from the table of section 3. The margin is that of
+the worst seed to code 0.5 at the low end and to code 62.5 at the high end.
+The last column is signoff's verdict on the row ``trim_reach``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+     - Seed 5
+     - Sigma
+     - Margin
+     - trim_reach
+   * - ss_cold
+     - 64.13
+     - 64.16
+     - 64.21
+     - 64.30
+     - 63.97
+     - 64.02
+     - 0.14
+     - -1.80
+     - missed on the schematic
+   * - ff_hot
+     - 2.06
+     - 2.12
+     - 2.10
+     - 2.06
+     - 1.96
+     - 1.97
+     - 0.08
+     - +1.46
+     - met on the schematic
+
+The table below gives the spread of ten fixed seeds of ``core_values`` at tt
+at code 22, from the schematic, by ``signoff sim runs/corners.toml
+core_values --corner tt --schematic --samples 10``. Before the cancellation
+is the figure of one rotation state and one chopper phase, after it is the
+mean over the three rotation states and the two phases, as the loop sees
+them. Each figure is a sample standard deviation, as a share of the mean
+where it is given in %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sigma before
+     - Sigma after
+   * - Mirror ratio
+     - 0.807 % (m_static_ratio)
+     - 0.000 % (m_ratio)
+   * - Op-amp offset
+     - 5.372 mV (offset_static_mv)
+     - 0.015 mV (offset_mv)
+   * - Frequency by the equation
+     - 3.612 % (f_static_mhz)
+     - 0.090 % (f_equation_mhz)
+   * - Frequency sigma in codes at tt
+     -  
+     - 0.09 (three sigma 0.27)
+
+With three sigma of 0.27 codes from the ten seeds at tt, the margin is +1.29
+codes at the low end (ff_high) and -1.90 codes at the high end (ss_low). The
+span plus six sigma needs 62.61 of the 62 codes between 0.5 and 62.5.
 
 .. generated mismatch end
 
@@ -1184,3 +1530,58 @@ Every row was met at every crossing, and every bench ran.
 6. Findings
 ===========
 
+6.1 The span does not fit the trim
+----------------------------------
+
+The ten combinations need codes 2.06 (ff_high) to 64.13 (ss_low), a span of
+62.07 codes, and with six sigma of mismatch from the ten seeds at tt they
+need 62.61 of the 62 codes between 0.5 and 62.5 (sections 3.2 and 4, from
+the schematic). No placement of the range holds them. As placed, ss_low
+lies 1.63 codes above 62.5, so the row ``trim_reach`` misses at ss_cold for
+every seed (63.97 to 64.30) while ff_hot keeps 1.46 codes.
+
+The sheet and MIM part spreads 54.28 codes. It is the kit's own spread of
+R·C, which the trim exists to absorb. The switches, the mirror ratio and the
+op-amp offset move the needed code by 0.15 codes or less at every corner,
+and the converter charge narrows the span by 0.77 codes. The part that does
+not fit is the poly width. It adds 5.56 codes at ss_low and takes 2.87 codes
+at ff_high, 8.43 codes at the two ends of the span. At ss the transistor
+corner lowers R_H by 0.77 % and raises R_G by 1.55 % against tt at the same
+passives (ff the reverse), and the subtraction multiplies both by
+1/(1 − k) ≈ 2.4, so R_EFF moves by 4.1 %. Of this, 1.9 % comes from R_H
+(high poly, 1.41 µm, ``core_high1``) and 2.2 % from R_G (generic poly,
+1.5 µm, ``core_generic1``). These shares come from the same span runs at
+code 63, where no bypass switch conducts. A cut of 0.61 codes, about 7 % of
+the poly width part, lets the span and six sigma fit, once the range is
+centred again by the strip length.
+
+6.2 Steps over 1 % at the carries
+---------------------------------
+
+Fifteen steps of every corner are 1 % of the range centre or more, and the
+largest is 1.142 % (ss_low, code 31 to 32), from the schematic runs of
+section 3.2. They are the carries. At code 31 one bypass switch conducts
+and at code 32 five do, so four more switch resistances enter each string.
+At tt R_H steps by 25.1 kΩ from code 30 to 31 and by 28.2 kΩ from code 31
+to 32, and the drop on the conducting switches rises from 0.029 % to
+0.127 % of R_H. The source is the six equal bypass switches of each string
+(XSH0 to XSH5 at W = 1.2 µm, XSG0 to XSG5 at W = 4 µm). A unit step is
+0.99 % of the range centre, so a carry may add at most about 1 % of a step.
+Switch resistances weighted like their segments (the bit-5 switch 32 times
+the bit-0 switch) add to the strings linearly in the code and remove the
+carry error by construction.
+
+6.3 Crossings
+-------------
+
+CROSSINGS_TEXT
+
+6.4 What these runs leave out
+-----------------------------
+
+The needed codes come from the design equation on the core's block bench,
+not from the closed loop. The converter's charge lost at the switch edges
+(``charge_error_pct``, −0.22 to −0.30 % in section 5) is not in the
+equation's C, which comes from the slope of the ramp, and it moves the
+loop's needed code by about a quarter of a code. Every run is of the
+schematic, and none is of the extracted core.

@@ -221,14 +221,14 @@ specification that are not built yet. These are listed below.
 | model | Python model of frequency error against supply, temperature and code, with its search, not built |
 | search logic | SystemVerilog start-up search with its bench and reset test, not built |
 | flow | stock OpenROAD flow of the search logic, not built |
-| core layout | drawn core and its extracted runs, not built |
-| planted faults | two circuit faults, one layout fault and one logic fault, not built |
-| trim spread | project row bounding highest over lowest frequency at one code to 1.02, not built |
-| end-corner mismatch | trim margin of 0.65 and 1.5 codes against about four codes of three-sigma mismatch, still open |
-| crossings | shortest block benches at the crossed process and passive corners, not run in CI |
+| planted faults | the circuit fault that moves a figure of the model, and the logic fault, not built |
+| line transient | bench of a 100 mV supply step after lock, not built |
+| cascode gain | no bench of its own for the mirror cascode's gain |
+| CI time | the whole sign-off is over its budget of 150 CPU-minutes |
 
-The CI run took 34 minutes on 8 cores, of which `signoff run` took
-2023 s. What it did not run is listed above, together with the rows with no
-bench in section 2.2. Design failures met so far, with cause and fix, are
-in `doc/failures.rst`. The project's table of the design review is
-`doc/design_review.rst`.
+The planted faults that are built are `fault_circuit`, a TRANSFER decode
+of S1 in place of S2 in the divider, which `divider_gap` catches, and
+`fault_layout`, the R_H bypass switch stack drawn with its taps in reverse
+order, which LVS of `signoff/core.toml` catches. Design failures met so
+far, with cause and fix, are in `doc/failures.rst`. The project's table of
+the design review is `doc/design_review.rst`.
