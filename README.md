@@ -115,62 +115,60 @@ the generic-poly strips, which Magic does not extract, and every bench of
 
 ## 2. Results
 
-Every figure below comes from one run of `make test` in CI on a clean
-clone, which ran `signoff run signoff/taflo.toml` on commit 0af10c3. All
-figures come from the schematic, simulated in ngspice on the kit's models
-with no layout extracted. No figure comes from a model or from an extracted
-layout yet. The run ended in SIGNOFF OPEN, because every row that failed is
-on the list of open items.
+The figures below come from one run of `.ci/run` on a clean clone of
+commit 33d51fe beside the project's shared files, which ran `make test`.
+Every bench simulated the extracted core with the schematics of the other
+four blocks. No figure comes from a model. The run's figures were read from
+its run folders while its last step runs were still going, so rows whose
+runs had not ended read "not read" below. The CI run of the landing prints
+every row.
 
-### 2.1 Rows met
+### 2.1 Rows
 
-The table below lists each row of the specification and of the project,
-its limit and its figure at each corner, with the bench that made it. A
-row's corners are those that its limit names. The mismatch row runs its
-three samples at tt alone.
+The table below lists the rows of the specification and the main project
+rows, their limits and their figures at each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | From | Bench |
-|---|---|---|---|---|---|---|
-| f_trimmed | ≥ 3.88 MHz, ≤ 4.12 MHz | 0 °C 1.62 V: 3.98; 0 °C 1.98 V: 3.987; 70 °C 1.62 V: 3.968; 70 °C 1.98 V: 3.978 | 0 °C 1.62 V: 3.996; 0 °C 1.98 V: 3.992; 70 °C 1.62 V: 4; 70 °C 1.98 V: 4.016 | 0 °C 1.62 V: 3.959; 0 °C 1.98 V: 3.947; 70 °C 1.62 V: 3.961; 70 °C 1.98 V: 3.942 | schematic | trimmed |
-| f_trimmed_mismatch | ≥ 3.88 MHz, ≤ 4.12 MHz | 0 °C sample 1: 4.005; 0 °C sample 2: 3.949; 0 °C sample 3: 4.003; 70 °C sample 1: 4.008; 70 °C sample 2: 3.985; 70 °C sample 3: 3.978 | not run | not run | schematic | trimmed |
-| trim_search | ≥ 3.96 MHz, ≤ 4.04 MHz | no figure | no figure | no figure | not run | model |
-| lock_time | ≤ 100 us | 22.53 | 27.57 | 32.27 | schematic | lock |
-| step_overshoot | ≤ 25 % | code 2: 0.1294; code 30: 0.2336; code 57: 1.157 | code 2: 0.1506; code 30: 0.285; code 57: 0.6109 | code 2: 0.3232; code 30: 0.2514; code 57: 0.4625 | schematic | step |
-| step_settle | ≤ 50 us | code 2: 34.49; code 30: 19.47; code 57: 20.23 | code 2: 31.28; code 30: 16.61; code 57: 14.71 | code 2: 40.9; code 30: 26.53; code 57: 28.21 | schematic | step |
-| power | ≤ 12 uW | 4.974 | not run | not run | schematic | lock |
-| model_agreement | ≤ 0.5 % | 0 °C 1.62 V: 0.293; 0 °C 1.98 V: 0.1457; 70 °C 1.62 V: 0.5858; 70 °C 1.98 V: 0.3651 | 0 °C 1.62 V: 0.04985; 0 °C 1.98 V: 0.2076; 70 °C 1.62 V: 0.3999; 70 °C 1.98 V: 0.0508 | 0 °C 1.62 V: 0.3829; 0 °C 1.98 V: 0.7406; 70 °C 1.62 V: 0.2097; 70 °C 1.98 V: 0.7632 | schematic | trimmed |
-| drift_stretch | ≥ -1 %, ≤ 1 % (stretch) | 0 °C 1.62 V: -0.2649; 0 °C 1.98 V: -0.08697; 70 °C 1.62 V: -0.5848; 70 °C 1.98 V: -0.3286 | 0 °C 1.62 V: -0.2771; 0 °C 1.98 V: -0.3937; 70 °C 1.62 V: -0.1946; 70 °C 1.98 V: 0.2072 | 0 °C 1.62 V: -0.2656; 0 °C 1.98 V: -0.5808; 70 °C 1.62 V: -0.2083; 70 °C 1.98 V: -0.7115 | schematic | trimmed |
-| power_stretch | ≤ 6 uW (stretch) | 4.974 | not run | not run | schematic | lock |
-| function_typical | ≥ 3.88 MHz, ≤ 4.12 MHz | 3.988 | not run | not run | schematic | lock |
-| amplifier_stability | ≥ 60 deg | 129.7 | 123.7 | 137.6 | schematic | amplifier |
-| reference_startup | ≤ 50 us | ramp 1 µs: 9.411; ramp 1 ms: 0 | ramp 1 µs: 6.836; ramp 1 ms: 0 | ramp 1 µs: 12.33; ramp 1 ms: 0 | schematic | startup |
-| logic_bench | ≤ 0 | no figure | not run | not run | not run | logic |
-| logic_reset | ≤ 0 | no figure | not run | not run | not run | logic |
-| logic_setup_slack | ≥ 0 ns | no figure | not run | not run | not run | flow |
-| logic_hold_slack | ≥ 0 ns | no figure | not run | not run | not run | flow |
-| logic_routing | ≤ 0 | no figure | not run | not run | not run | flow |
-| lock_from_full_hold | ≤ 100 us | hold 1: 17.27 | hold 1: 27.48 | hold 1: 27.75 | schematic | lock |
-| reff_drift_cold | ≥ -0.55 %, ≤ 0.55 % | 0.1917 | 0.3671 | 0.1633 | schematic | core_tc |
-| reff_drift_hot | ≥ -0.55 %, ≤ 0.55 % | 0.2107 | -0.05147 | 0.2539 | schematic | core_tc |
-| converter_share | ≥ 0.6 | 0.6595 | 0.6591 | 0.6596 | schematic | converter |
-| converter_supply | ≥ -0.3 %, ≤ 0.3 % | 0.02668 | -0.003692 | 0.004271 | schematic | converter |
-| divider_gap | ≥ 1 ns | 50.12 | 50.28 | 50.07 | schematic | divider |
-| oscillator_low_reach | ≤ 2.5 MHz | 1.165 | 1.728 | 0.8342 | schematic | oscillator |
-| oscillator_high_reach | ≥ 7.5 MHz | 9.787 | 11.06 | 7.584 | schematic | oscillator |
-| reference_enable | ≤ 20 us | 8.081 | 6.41 | 9.784 | schematic | reference |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f_trimmed | 3.88 to 4.12 MHz | 4.012 to 4.031 | 4.007 to 4.022 | 3.904 to 3.976 |
+| f_trimmed_mismatch | 3.88 to 4.12 MHz | 4.013 to 4.043 | not run | not run |
+| trim_search | 3.96 to 4.04 MHz | not built | not built | not built |
+| lock_time | ≤ 100 µs | 23.72 | 39.09 | 32.56 |
+| step_overshoot | ≤ 25 % | code 30: 0.63, code 57: 1.25, code 2: not read | not read | code 30: 1.98, codes 2 and 57: not read |
+| step_settle | ≤ 50 µs | code 30: 29.32, code 57: 28.22, code 2: not read | not read | code 30: 38.48, codes 2 and 57: not read |
+| power | ≤ 12 µW | 6.192 | not run | not run |
+| power_stretch | ≤ 6 µW (stretch) | 6.192, missed | not run | not run |
+| model_agreement | ≤ 0.5 % | 0.21 to 0.89 | 0.75 to 0.98 | 0.40 to 2.18 |
+| drift_stretch | ±1 % (stretch) | −0.51 to +0.15 | −0.25 to +0.13 | −1.003 to +0.81 |
+| trim_spread | ±0.99 % | −0.51 to +0.15 | −0.25 to +0.13 | −1.003 to +0.81 |
+| function_typical | 3.88 to 4.12 MHz | 4.033 | not run | not run |
+| amplifier_stability | ≥ 60° | 121.2 | 115.6 | 127.7 |
+| amplifier_balance | ±3 mV | −2.01 | −1.82 | −2.21 |
+| reference_startup | ≤ 50 µs | 10.51 | 7.25 | 13.01 |
+| ripple_stretch | ≤ 0.5 % (stretch) | 0.73, missed | 1.06, missed | 0.80, missed |
 
-Of the 25 rows that gate, 18 are met. The stretch rows drift_stretch and
-power_stretch are met and gate nothing. A `reference_startup` figure of 0
-after the 1 ms ramp means that the reference level was already within 5 %
-of its final value when the ramp ended.
+The trim codes picked by the design equation were 22 at tt, 62 at ss_cold
+and 1 at ff_hot. Development runs of the extracted core, made while the
+design was worked out, gave `trim_reach` codes of 61.40 to 61.79 at
+ss_cold and 0.81 to 1.07 at ff_hot on five seeds, and `core.toml` ended in
+SIGNOFF PASS with `reff_drift_hot` met at every corner and the layout fault
+caught.
 
 ### 2.2 Rows not met
 
-Seven rows are not met. `model_agreement` reaches 0.76 % at ff_hot, 70 °C
-and 1.98 V against a limit of 0.5 %, because the design equation with the
-op-amp offset still stands in for the fitted model. The six others have no
-bench yet. These are `trim_search`, which needs the model and its search,
-and the five `logic_` rows, which need the search logic and its flow.
+Three binding rows are not met. `model_agreement` reaches 2.18 % at ff_hot,
+70 °C and 1.98 V, because the design equation stands in for the fitted
+model and the loop runs below it at ff_hot. `trim_spread` reads −1.003 %
+at the same point against −0.99 %. `trim_search` and the five `logic_`
+rows have no bench yet. The stretch rows `power_stretch` and
+`ripple_stretch` are missed and gate nothing.
+
+### 2.3 CI time
+
+The run's CPU time is printed at the end of `.ci/run` by `/usr/bin/time`.
+Single runs of this commit took about 10.5 CPU-minutes for a step run and
+4 for a trimmed run, and the whole sign-off is estimated at about 180
+CPU-minutes, over its budget of 150 (open item `ci_time`).
 
 ## 3. Use
 
