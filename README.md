@@ -134,8 +134,10 @@ rows, their limits and their figures at each corner.
 | f_trimmed_mismatch | 3.88 to 4.12 MHz | 4.013 to 4.043 | not run | not run |
 | trim_search | 3.96 to 4.04 MHz | not built | not built | not built |
 | lock_time | ≤ 100 µs | 23.72 | 39.09 | 32.56 |
-| step_overshoot | ≤ 25 % | code 30: 0.63, code 57: 1.25, code 2: not read | not read | code 30: 1.98, codes 2 and 57: not read |
-| step_settle | ≤ 50 µs | code 30: 29.32, code 57: 28.22, code 2: not read | not read | code 30: 38.48, codes 2 and 57: not read |
+| step_overshoot | ≤ 25 % | code 30: 0.63, code 57: 1.25, code 2: no figure | code 30: 1.27, code 57: 2.66, code 2: not read | code 30: 1.98, codes 2 and 57: no figure |
+| step_settle | ≤ 50 µs | code 30: 29.32, code 57: 28.22, code 2: no figure | code 30: 31.65, code 57: 26.62, code 2: not read | code 30: 38.48, codes 2 and 57: no figure |
+| trim_reach | 0.5 to 62.5 | not run | 61.40 to 61.79 | 0.81 to 1.07 |
+| vref_charge | ≤ 1 fC | 1.90 | 2.01 | 1.78 |
 | power | ≤ 12 µW | 6.192 | not run | not run |
 | power_stretch | ≤ 6 µW (stretch) | 6.192, missed | not run | not run |
 | model_agreement | ≤ 0.5 % | 0.21 to 0.89 | 0.75 to 0.98 | 0.40 to 2.18 |
@@ -148,15 +150,17 @@ rows, their limits and their figures at each corner.
 | ripple_stretch | ≤ 0.5 % (stretch) | 0.73, missed | 1.06, missed | 0.80, missed |
 
 The trim codes picked by the design equation were 22 at tt, 62 at ss_cold
-and 1 at ff_hot. Development runs of the extracted core, made while the
-design was worked out, gave `trim_reach` codes of 61.40 to 61.79 at
-ss_cold and 0.81 to 1.07 at ff_hot on five seeds, and `core.toml` ended in
-SIGNOFF PASS with `reff_drift_hot` met at every corner and the layout fault
-caught.
+and 1 at ff_hot, and `trim_reach` ran on five seeds at each end corner. In
+the same run `signoff/core.toml` ended in SIGNOFF PASS with
+`reff_drift_hot` met at every corner and the layout fault caught.
 
 ### 2.2 Rows not met
 
-Three binding rows are not met. `model_agreement` reaches 2.18 % at ff_hot,
+The step bench gave no figure at code 2 (tt, ff_hot) and code 57
+(ff_hot), because the loop had not settled to 1 % of the step before the
+step or after the return, and the project row `vref_charge` reads about
+2 fC a period on the extracted core against 1 fC. Three more binding rows
+are not met. `model_agreement` reaches 2.18 % at ff_hot,
 70 °C and 1.98 V, because the design equation stands in for the fitted
 model and the loop runs below it at ff_hot. `trim_spread` reads −1.003 %
 at the same point against −0.99 %. `trim_search` and the five `logic_`
