@@ -38,8 +38,9 @@ sections 3 and 4, and ``make crossings`` those of section 5. Neither runs
 in CI. The rows judged in section 5 are judged by ``signoff sim``, and the
 script only tabulates its verdicts.
 
-The configuration includes the locked limits with their corners tt,
-ss_cold and ff_hot, and adds the corners in the table below.
+The configuration includes ``signoff/taflo.toml``, and with it the blocks,
+the benches, the project's rows and the locked limits with their corners
+tt, ss_cold and ff_hot. It adds the corners in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -900,9 +901,21 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
      - Verdict
    * - ss_cold
      - amplifier
+     - amplifier_balance
+     - -1.819 mV
+     - at least -3, at most 3
+     - met on the schematic
+   * - ss_cold
+     - amplifier
      - amplifier_stability
      - 115.6 deg
      - at least 60
+     - met on the schematic
+   * - ss_cold_high
+     - amplifier
+     - amplifier_balance
+     - -1.935 mV
+     - at least -3, at most 3
      - met on the schematic
    * - ss_cold_high
      - amplifier
@@ -912,9 +925,21 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
      - met on the schematic
    * - ff_hot_1v62_low
      - amplifier
+     - amplifier_balance
+     - -2.104 mV
+     - at least -3, at most 3
+     - met on the schematic
+   * - ff_hot_1v62_low
+     - amplifier
      - amplifier_stability
      - 118.9 deg
      - at least 60
+     - met on the schematic
+   * - ff_hot_1v62_high
+     - amplifier
+     - amplifier_balance
+     - -2.244 mV
+     - at least -3, at most 3
      - met on the schematic
    * - ff_hot_1v62_high
      - amplifier
@@ -924,9 +949,21 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
      - met on the schematic
    * - tt_low
      - amplifier
+     - amplifier_balance
+     - -1.945 mV
+     - at least -3, at most 3
+     - met on the schematic
+   * - tt_low
+     - amplifier
      - amplifier_stability
      - 118 deg
      - at least 60
+     - met on the schematic
+   * - tt_high
+     - amplifier
+     - amplifier_balance
+     - -2.067 mV
+     - at least -3, at most 3
      - met on the schematic
    * - tt_high
      - amplifier
@@ -936,9 +973,21 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
      - met on the schematic
    * - ss_low
      - amplifier
+     - amplifier_balance
+     - -1.892 mV
+     - at least -3, at most 3
+     - met on the schematic
+   * - ss_low
+     - amplifier
      - amplifier_stability
      - 116.4 deg
      - at least 60
+     - met on the schematic
+   * - ss_high
+     - amplifier
+     - amplifier_balance
+     - -2.011 mV
+     - at least -3, at most 3
      - met on the schematic
    * - ss_high
      - amplifier
@@ -948,9 +997,21 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
      - met on the schematic
    * - ff_low
      - amplifier
+     - amplifier_balance
+     - -2 mV
+     - at least -3, at most 3
+     - met on the schematic
+   * - ff_low
+     - amplifier
      - amplifier_stability
      - 119.3 deg
      - at least 60
+     - met on the schematic
+   * - ff_high
+     - amplifier
+     - amplifier_balance
+     - -2.125 mV
+     - at least -3, at most 3
      - met on the schematic
    * - ff_high
      - amplifier
@@ -960,9 +1021,21 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
      - met on the schematic
    * - sf_low
      - amplifier
+     - amplifier_balance
+     - -2.024 mV
+     - at least -3, at most 3
+     - met on the schematic
+   * - sf_low
+     - amplifier
      - amplifier_stability
      - 116.9 deg
      - at least 60
+     - met on the schematic
+   * - sf_high
+     - amplifier
+     - amplifier_balance
+     - -2.151 mV
+     - at least -3, at most 3
      - met on the schematic
    * - sf_high
      - amplifier
@@ -972,9 +1045,21 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
      - met on the schematic
    * - fs_low
      - amplifier
+     - amplifier_balance
+     - -1.866 mV
+     - at least -3, at most 3
+     - met on the schematic
+   * - fs_low
+     - amplifier
      - amplifier_stability
      - 119 deg
      - at least 60
+     - met on the schematic
+   * - fs_high
+     - amplifier
+     - amplifier_balance
+     - -1.984 mV
+     - at least -3, at most 3
      - met on the schematic
    * - fs_high
      - amplifier
@@ -1574,7 +1659,12 @@ carry error by construction.
 6.3 Crossings
 -------------
 
-CROSSINGS_TEXT
+Every row was met at every crossing, and every bench ran (section 5, from
+the schematic). No block stops working or misses a row at a crossing. The
+closest figures to their limits are the amplifier's balance, −2.24 mV
+against ±3 mV at ff_hot_1v62_high, the R_EFF drift from 27 to 0 °C,
+0.368 % against ±0.55 % at ss_low, and the ring's highest frequency,
+8.05 MHz against at least 7.5 MHz at ff_hot_1v62_high.
 
 6.4 What these runs leave out
 -----------------------------

@@ -30,6 +30,7 @@ import re
 import statistics
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -47,6 +48,7 @@ NOMINAL_CODE = 22
 LAST = trimmed.TRIM_CODES - 1
 LOWEST, HIGHEST = 0.5, 62.5     # codes kept free at each end
 STEP_LIMIT_PCT = 1.0            # largest step over the range centre
+WIDTH = 76                      # text width of the printed paragraphs
 IDEAL_RATIO = 2.0
 TYPICAL = "tt"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -300,7 +302,8 @@ def period_steps(figures, static=False):
     centre = (periods[0] + periods[LAST]) / 2
     steps = {code: (periods[code + 1] - periods[code]) / centre * 100 for code in CODES if code + 1 in periods}
     largest = max(steps, key=steps.get)
-    return steps[largest], largest, min(steps.values()), (periods[LAST] - periods[0]) / LAST / centre * 100
+    over = sum(step >= STEP_LIMIT_PCT for step in steps.values())
+    return steps[largest], largest, min(steps.values()), (periods[LAST] - periods[0]) / LAST / centre * 100, over
 
 
 def span(document):
@@ -357,8 +360,8 @@ def span(document):
     worst = (-math.inf, None, None)
     worst_static = (-math.inf, None, None)
     for corner in corners:
-        largest, at, smallest, size = period_steps(figures[corner])
-        largest_static, at_static, smallest_static, _ = period_steps(figures[corner], static=True)
+        largest, at, smallest, size, over = period_steps(figures[corner])
+        largest_static, at_static, smallest_static, _, _ = period_steps(figures[corner], static=True)
         if largest > worst[0]:
             worst = (largest, corner, at)
         if largest_static > worst_static[0]:
@@ -370,6 +373,7 @@ def span(document):
             f"{size:.3f}",
             f"{largest:.3f} ({at} to {at + 1})",
             f"{smallest:.3f}",
+            f"{over}",
             f"{largest_static:.3f} ({at_static} to {at_static + 1})",
             f"{smallest_static:.3f}",
             f"{drawn[corner]:.4f}",
@@ -444,13 +448,15 @@ def span(document):
     out.append("The table below gives the trim range of each corner from the same runs: the frequency "
                "by the equation at codes 0 and 63, one code as a share of the period at the range centre "
                "(the middle of the periods at codes 0 and 63), the largest and the smallest step of "
-               "the period between neighbouring codes over that centre, the same steps with the "
+               "the period between neighbouring codes over that centre, the number of steps "
+               f"of {STEP_LIMIT_PCT:g} % or more, the largest and the smallest step with the "
                "mirror ratio and offset of one rotation state and one chopper phase (static), "
                "the drawn MIM capacitance from "
                "the kit's parameters at that corner and the equation's C at the nominal code 22.")
     out.append("")
     out += list_table(["Corner", "f at code 0 (MHz)", "f at code 63 (MHz)", "One code (%)",
-                       "Largest step (%)", "Smallest step (%)", "Largest step, static (%)",
+                       "Largest step (%)", "Smallest step (%)", f"Steps of {STEP_LIMIT_PCT:g} % or more",
+                       "Largest step, static (%)",
                        "Smallest step, static (%)", "Drawn C (pF)", "Equation's C (pF)"],
                       range_rows)
     out.append("")
@@ -461,7 +467,7 @@ def span(document):
                "and offset of one rotation state and one chopper phase in place of the means, the "
                f"largest step is {worst_static[0]:.3f} %, at {worst_static[1]} from code {worst_static[2]} "
                f"to {worst_static[2] + 1}, {verdict_static} the limit.")
-    span_text = "\n".join(out)
+    span_text = text_of(out)
 
     out = []
     out.append("The table below gives the code needed for 4.000 MHz at the two locked end corners under "
@@ -490,7 +496,7 @@ def span(document):
                f"{low_end:+.2f} codes at the low end ({low_corner}) and {high_end:+.2f} codes at the high "
                f"end ({high_corner}). The span plus six sigma needs {span_codes + 6 * sigma_codes:.2f} "
                f"of the {HIGHEST - LOWEST:g} codes between {LOWEST} and {HIGHEST}.")
-    mismatch_text = "\n".join(out)
+    mismatch_text = text_of(out)
 
     print(span_text)
     print()
@@ -573,7 +579,7 @@ def crossings(document):
         out += list_table(["Block", "Corner", "Row or bench", "Figure"], [list(item) for item in failures])
     else:
         out.append("Every row was met at every crossing, and every bench ran.")
-    text = "\n".join(out).rstrip()
+    text = text_of(out).rstrip()
 
     print(text)
     if document:
@@ -584,6 +590,17 @@ def crossings(document):
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
+
+def text_of(lines):
+    """Join output lines, wrapping the paragraphs and leaving the tables."""
+    wrapped = []
+    for line in lines:
+        if line.startswith((" ", "..")) or len(line) <= WIDTH:
+            wrapped.append(line)
+        else:
+            wrapped += textwrap.wrap(line, WIDTH, break_long_words=False, break_on_hyphens=False)
+    return "\n".join(wrapped)
+
 
 def list_table(headers, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
