@@ -169,10 +169,13 @@ rows have no bench yet. The stretch rows `power_stretch` and
 
 ### 2.3 CI time
 
-The run's CPU time is printed at the end of `.ci/run` by `/usr/bin/time`.
-Single runs of this commit took about 10.5 CPU-minutes for a step run and
-4 for a trimmed run, and the whole sign-off is estimated at about 180
-CPU-minutes, over its budget of 150 (open item `ci_time`).
+The run's `make test` took 2,542 s of wall time on 8 cores and 249
+CPU-minutes of user plus system time (14,932 s and 35 s, from
+`/usr/bin/time`), with another simulation job sharing the machine. That
+is over the budget of 150 CPU-minutes (open item `ci_time`). The run ended
+in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF FAIL for
+`signoff/taflo.toml`, because the step points and `vref_charge` were not
+yet on the list of open items. They are listed now.
 
 ## 3. Use
 
