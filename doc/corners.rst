@@ -7,6 +7,14 @@
 Taflo corner span and crossings
 =================================
 
+Note that every run of this document simulated the core's schematic,
+which since the core was drawn carries neither wire loads nor the body
+capacitance of the generic-poly strips. The signed-off benches simulate the
+extracted core, on which the ``reach`` bench in the clean-clone run of
+commit 33d51fe needed codes 61.40 to 61.79 at ss_cold and 0.81 to 1.07 at
+ff_hot on five seeds, against 63.97 to 64.30 and 1.96 to 2.12 here. The
+step sizes of section 3 do not depend on that difference.
+
 1. Trim range
 =============
 
@@ -33,7 +41,7 @@ ngspice on the kit's models with no layout extracted. The runs are made by
 ``tools/corner_span.py``, which calls ``signoff sim`` on the configuration
 ``runs/corners.toml`` once for each bench and corner, at most two at once
 with one ngspice thread each, and keeps its runs in ``build/corners``. The
-tables of sections 3 to 5 are its output: ``make span`` writes those of
+tables of sections 3 to 5 are its output. ``make span`` writes those of
 sections 3 and 4, and ``make crossings`` those of section 5. Neither runs
 in CI. The rows judged in section 5 are judged by ``signoff sim``, and the
 script only tabulates its verdicts.
@@ -143,16 +151,18 @@ corner is given in section 3.2.
    * - Mirror ratio
      - ``m_ratio`` in place of 2
      - The mirror units' drain voltages (VREF against FEED), which rotation
-       does not cancel, and the reading of the three rotation states
+       does not cancel
    * - Op-amp offset
      - ``offset_mv`` in place of 0
      - The amplifier's systematic offset, which chopping does not cancel
    * - Converter charge
      - The equation's C (``c_pf``, from the slope of the ramp on C) in place
        of the drawn MIM capacitance
-     - Capacitance to VSS on A and on FEED, which the ramp charges with C:
-       wire loads, junctions of the steering, transfer and reset switches,
-       and the pair switches and mirror drains that FEED reaches
+     - Capacitance to VSS on A and on FEED, which the ramp charges with C,
+       7.6 fF at tt and code 22. Of this, the junctions of the steering,
+       transfer, reset and pair switches make 2.1 fF and those of the
+       mirror cascodes' drains 1.0 fF, found in copies of that run with
+       their junction areas set to zero. The rest was not traced.
 
 3.2 Results
 -----------
@@ -483,11 +493,11 @@ The last column is signoff's verdict on the row ``trim_reach``.
 
 The table below gives the spread of ten fixed seeds of ``core_values`` at tt
 at code 22, from the schematic, by ``signoff sim runs/corners.toml
-core_values --corner tt --schematic --samples 10``. Before the cancellation
-is the figure of one rotation state and one chopper phase, after it is the
-mean over the three rotation states and the two phases, as the loop sees
-them. Each figure is a sample standard deviation, as a share of the mean
-where it is given in %.
+core_values --corner tt --schematic --samples 10``. The figure before the
+cancellation is that of one rotation state and one chopper phase. The figure
+after it is the mean over the three rotation states and the two phases, as
+the loop sees it. Each is a sample standard deviation, as a share of the
+mean where it is given in %.
 
 .. list-table::
    :header-rows: 1
@@ -1645,16 +1655,17 @@ centred again by the strip length.
 
 Fifteen steps of every corner are 1 % of the range centre or more, and the
 largest is 1.142 % (ss_low, code 31 to 32), from the schematic runs of
-section 3.2. They are the carries. At code 31 one bypass switch conducts
-and at code 32 five do, so four more switch resistances enter each string.
-At tt R_H steps by 25.1 kΩ from code 30 to 31 and by 28.2 kΩ from code 31
-to 32, and the drop on the conducting switches rises from 0.029 % to
-0.127 % of R_H. The source is the six equal bypass switches of each string
-(XSH0 to XSH5 at W = 1.2 µm, XSG0 to XSG5 at W = 4 µm). A unit step is
-0.99 % of the range centre, so a carry may add at most about 1 % of a step.
-Switch resistances weighted like their segments (the bit-5 switch 32 times
-the bit-0 switch) add to the strings linearly in the code and remove the
-carry error by construction.
+section 3.2. They are the carries over two bits or more. At code 31 one
+bypass switch conducts and at code 32 five do, so four more switch
+resistances enter each string. At tt R_H steps by 24.6 kΩ from code 30 to 31
+and by 27.7 kΩ from code 31 to 32, and the drop on the conducting switches
+rises from 0.029 % to 0.129 % of R_H (``core_values`` at those codes in the
+span runs). The source is the six equal bypass switches of each string (XSH0
+to XSH5 at W = 1.2 µm, XSG0 to XSG5 at W = 4 µm). A unit step is 0.99 % of
+the range centre, so a carry may add at most about 1 % of a step. Switch
+resistances weighted like their segments (the bit-5 switch 32 times the
+bit-0 switch) add to the strings linearly in the code and remove the carry
+error by construction.
 
 6.3 Crossings
 -------------
@@ -1672,6 +1683,6 @@ against ±3 mV at ff_hot_1v62_high, the R_EFF drift from 27 to 0 °C,
 The needed codes come from the design equation on the core's block bench,
 not from the closed loop. The converter's charge lost at the switch edges
 (``charge_error_pct``, −0.22 to −0.30 % in section 5) is not in the
-equation's C, which comes from the slope of the ramp, and it moves the
-loop's needed code by about a quarter of a code. Every run is of the
-schematic, and none is of the extracted core.
+equation's C, which comes from the slope of the ramp. It lowers the loop's
+frequency at a code, and so its needed code, by about a quarter of a code.
+Every run is of the schematic, and none is of the extracted core.

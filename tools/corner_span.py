@@ -483,9 +483,9 @@ def span(document):
                       + ["Sigma", "Margin", "trim_reach"], end_rows)
     out.append("")
     out.append("The table below gives the spread of ten fixed seeds of ``core_values`` at tt at code 22, "
-               f"from the schematic, by ``{seed_run.text()}``. Before the cancellation is the figure "
-               "of one rotation state and one chopper phase, after it is the mean over the three "
-               "rotation states and the two phases, as the loop sees them. Each figure is a sample "
+               f"from the schematic, by ``{seed_run.text()}``. The figure before the cancellation is "
+               "that of one rotation state and one chopper phase. The figure after it is the mean "
+               "over the three rotation states and the two phases, as the loop sees it. Each is a sample "
                "standard deviation, as a share of the mean where it is given in %.")
     out.append("")
     out += list_table(["Figure", "Sigma before", "Sigma after"], seed_rows)
