@@ -27,9 +27,7 @@ def needed_code(low, high):
     the lines extended by one range each way.
     """
     def frequency(code):
-        share = code / (trimmed.TRIM_CODES - 1)
-        values = {name: low[name] + share * (high[name] - low[name]) for name in low}
-        return trimmed.equation(values)
+        return trimmed.equation(trimmed.values_at(low, high, code))
 
     first, last = -(trimmed.TRIM_CODES - 1), 2 * (trimmed.TRIM_CODES - 1)
     if not frequency(first) > trimmed.TARGET > frequency(last):

@@ -113,6 +113,12 @@ def equation(values):
     return N * ratio / (2 * values["c_pf"] * 1e-12 * effective)
 
 
+def values_at(low, high, code):
+    """Block values at a real code, on straight lines from codes 0 and 63."""
+    share = code / (TRIM_CODES - 1)
+    return {name: low[name] + share * (high[name] - low[name]) for name in low}
+
+
 def pick_code(corner):
     """Code nearest the target by the equation at 1.8 V and 27 C."""
     low = core_values(corner, 0, REFERENCE_VDD, REFERENCE_TEMP)
@@ -120,8 +126,7 @@ def pick_code(corner):
 
     # Interpolate the strings in code, then compare the neighbours by simulation
     def at(code):
-        share = code / (TRIM_CODES - 1)
-        return {name: low[name] + share * (high[name] - low[name]) for name in low}
+        return values_at(low, high, code)
 
     guess = min(range(TRIM_CODES), key=lambda code: abs(equation(at(code)) - TARGET))
     known = {0: low, TRIM_CODES - 1: high}
