@@ -26,9 +26,11 @@ cload out 0 20f
 * Hold capacitor start; released at time zero, held by the off switches until EN
 .ic v(x1.vfvc)={hold*vdd}
 
-* Gear integration with a charge tolerance of 1 fC: the trapezoidal rule
-* rings on the divider's fF nodes at the loop's time steps, and the default
-* 10 fC lets a step span a switch edge, which costs 0.25 % of frequency.
+* Gear integration at 1 fC with time steps of at most 3 ns: the
+* trapezoidal rule rings on the divider's fF nodes at the loop's time
+* steps, and the default 10 fC lets a step span a switch edge, which costs
+* 0.25 % of frequency. Steps of 20 ns left 0.05 % of scatter on the
+* modulation-cycle means, 3 ns leaves 0.017 % at the same CPU time.
 .option method=gear chgtol=1e-15 klu
 
 .control
@@ -37,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(out) v(en) v(vdd) i(vvdd) v(x1.xoscillator.ring1)
-tran 1n $&tstop 0 20n
+tran 1n $&tstop 0 3n
 wrdata lock.dat v(out) v(en) v(vdd) i(vvdd) v(x1.xoscillator.ring1)
 .endc
 .end

@@ -26,13 +26,12 @@ vmark mark 0 pwl(0 0 {tup} 0 {tup+2n} {vdd} {tdown} {vdd} {tdown+2n} 0)
 x1 vdd 0 en code5 code4 code3 code2 code1 code0 out taflo
 cload out 0 20f
 
-* Gear integration with a charge tolerance of 0.1 fC: the trapezoidal
-* rule rings on the divider's fF nodes at the loop's time steps, and a
-* looser tolerance lets steps span switch edges. At 0.1 fC the mean over
-* one modulation cycle (12 VCO cycles) scatters by about 0.007 % of
-* frequency, against the 0.025 to 0.1 % band of a four-code step, at
-* three quarters of the CPU time of 0.01 fC.
-.option method=gear chgtol=1e-16 klu
+* Gear integration at 1 fC with time steps of at most 1 ns: the
+* trapezoidal rule rings on the divider's fF nodes, and longer steps span
+* switch edges. The mean over one modulation cycle (12 VCO cycles) then
+* scatters by about 0.006 % of frequency, against the 0.025 to 0.1 % band
+* of a four-code step, as at 0.1 fC and 20 ns but 13 % cheaper.
+.option method=gear chgtol=1e-15 klu
 
 .control
 set num_threads=1
@@ -40,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(mark) v(x1.xoscillator.ring1)
-tran 1n $&tstop 0 20n
+tran 1n $&tstop 0 1n
 wrdata step.dat v(mark) v(x1.xoscillator.ring1)
 .endc
 .end

@@ -8,15 +8,18 @@
 *
 *     g_m1 = I_TAIL/(2*n*V_T) = ln(K)/(4*R_S)*(n_REF/n),
 *
-* the reference's constant g_m, and g_m1/(2*pi*C_C) = 92 kHz at tt.
+* the reference's constant g_m, and g_m1/(2*pi*C_C) = 184 kHz at tt.
 *
 * R_Z in series with C_C puts the zero at 1/(2*pi*C_C*(R_Z - 1/g_m2)),
-* about 120 kHz at tt. That is 3.5 times the typical loop crossover of
-* 36 kHz and at the crossover of the fastest loop (85 to 95 kHz at 2.3
-* times the typical gain), where it returns about 35 degrees of the
-* converter's lag and sampling delay. R_Z and R_S are the same high poly,
-* so the zero tracks g_m1 and stays above g_m1/(2*pi*C_C): the follower's
-* gain flattens at 0.7 to 0.9 above the zero and crosses unity once.
+* about 240 kHz at tt. R_Z and R_S are the same high poly, so the zero
+* tracks g_m1 and stays above g_m1/(2*pi*C_C): the follower's gain
+* flattens at 0.7 to 0.9 above the zero and crosses unity once.
+*
+* C_C = 0.8 pF sets the loop's speed at ff_hot, its slowest corner: the
+* ring's gain there is half of ss_cold's, and with 1.6 pF the loop at
+* code 2 settled with a 14 us time constant, past step_settle. At 0.8 pF
+* it settles in 6.5 to 7.5 us there, and ss_cold, the fastest corner,
+* still steps with under 1 % overshoot (step bench, extracted core).
 *
 * Stage 2 carries 1.5*I_TAIL, so it always outruns the slewing C_C current,
 * X never falls to VSS, and a large step recovers with no overshoot.
@@ -26,8 +29,8 @@
 * swap, so the offset of the pair and of the load changes sign while OUT
 * still rises with INP. The divider toggles the phase four times per
 * converter period with a few ns of break-before-make, and C_C averages
-* the two signs. On ten seeds at tt the chopper bench gives 3.0 mV sigma
-* with CHOP held and 0.19 mV chopped (schematic).
+* the two signs. On ten seeds at tt, with C_C = 1.6 pF, the chopper
+* bench gave 3.0 mV sigma with CHOP held and 0.19 mV chopped (schematic).
 *
 * What chopping leaves:
 *   balance   X less MIRROR has the same sign in both phases. It gives
@@ -129,8 +132,8 @@ XSOURCE4 OUT BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.5
 XSOURCE5 OUT BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE6 OUT BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Compensation, C_C 1.6 pF
-XCC X COMP sky130_fd_pr__cap_mim_m3_1 W=28.1 L=28.1
+* Compensation, C_C 0.8 pF
+XCC X COMP sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * R_Z, 10 strips of 94.8 kOhm
 XRZ1 COMP RZ1 VSS sky130_fd_pr__res_high_po_1p41 L=410

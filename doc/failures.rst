@@ -213,11 +213,32 @@ cycle and stores on a driven gate.
 With the default charge tolerance (10 fC) a time step spanned the switch
 edges of the converter. The locked frequency came out 0.25 % high and the
 frequency of single converter periods scattered by 0.15 %. A charge
-tolerance of 1 fC in the lock bench brings the error under 0.03 %. The
-step bench's band of 1 % of a four-code step is 0.025 to 0.1 % of
-frequency. At 0.1 fC the period noise at ff_hot still crossed that band at
-codes 30 and 57, and their settling could not be read. The step bench now
-uses 0.01 fC, which brings the noise at ff_hot to about 0.007 %.
+tolerance of 1 fC brought the error down, and the step bench, whose band
+of 1 % of a four-code step is 0.025 to 0.1 % of frequency, ran at 0.1 fC.
+
+The largest time step matters as much. Six runs of 30 µs from one start
+near lock (tt, code 22, extracted core) were compared on their
+modulation-cycle means, as their scatter about a smooth fit and their mean
+at 25 µs against the run at 0.1 fC and 20 ns.
+
+The table below gives the six runs.
+
+=============  ==========  =========  ===========  ========
+Tolerance      Largest     Scatter    Mean at      CPU time
+               step                   25 µs
+=============  ==========  =========  ===========  ========
+1 fC           20 ns       0.054 %    +0.21 %      161 s
+1 fC           3 ns        0.017 %    −0.06 %      164 s
+1 fC           2 ns        0.025 %    −0.08 %      182 s
+1 fC           1 ns        0.006 %    +0.01 %      222 s
+0.1 fC         20 ns       0.006 %    reference    255 s
+0.1 fC         2 ns        0.007 %    +0.01 %      255 s
+=============  ==========  =========  ===========  ========
+
+The lock bench, which the trimmed bench runs, now takes steps of at most
+3 ns at 1 fC, for a third of the scatter at the same CPU time. The step
+bench takes steps of at most 1 ns at 1 fC, as quiet as 0.1 fC and 13 %
+cheaper.
 
 6.2 Output edges between time points
 ------------------------------------
@@ -243,6 +264,59 @@ Starting the step bench at a charge tolerance of 1 fC and tightening it
 to 0.1 fC after lock, with ngspice's ``stop`` and ``resume``, ended the
 run at the stop with ``Too many iterations without convergence``. The step
 bench runs at 0.1 fC throughout.
+
+6.5 Loop too slow at ff_hot
+---------------------------
+
+The step bench at ff_hot, code 2 (extracted core, 1 fC and 1 ns) gave no
+figure, because the levels before the step and after the return differed
+by more than 1 % of the step. Its modulation-cycle means show why. The
+loop settled as one exponential with a time constant of 13 to 15 µs
+(fits over the acquisition, the step and the return), so that at 53 µs
+it was still 1.2 % below its settled 3.93 MHz, and by that time constant
+a four-code step would need about 64 µs to come within 1 % of the step,
+past the 50 µs of step_settle. The oscillator bench gives the main cause.
+Its gain at 4 MHz is 5.1 MHz/V at ff_hot against 7.6 at tt and 10.5 at
+ss_cold, and by the design equations the op-amp's g_m1 (a high-poly R_S,
+hot) and the converter's gain at low codes are lower there too. The
+time constant put the loop's crossover at ff_hot and code 2 near 11 kHz.
+The trimmed bench reads the loop at 46 to 55 µs, so at ff_hot it read
+the frequency low, by about 1.2 % if the loop at code 1 settles as the
+step run at code 2 does. That estimate is about half of the 2.2 % of
+model_agreement there, and trim_spread takes the difference between the
+residuals of its two runs, at the point and at 1.8 V and 27 °C. The
+tighter time steps of 6.1 do not change it: the trimmed bench at 70 °C
+and 1.98 V read −1.058 % with them, against −1.003 % before.
+
+The fix is a smaller C_C, which raises the loop gain at every corner.
+Step runs at the slowest point (ff_hot, code 2) and at the fastest
+(ss_cold, code 57) were made for three values.
+
+The table below gives the overshoot and settling time of those runs.
+
+=======  =============  ================  ==================================
+C_C      Time constant  ff_hot, code 2    ss_cold, code 57
+         ff_hot, code 2
+=======  =============  ================  ==================================
+1.6 pF   13 to 15 µs    no figure         2.66 %, 26.6 µs (commit 33d51fe)
+1.07 pF  7 to 10 µs     no figure         0.85 %, 18.3 µs
+0.8 pF   6.5 to 7.5 µs  1.13 %, 37.1 µs   0.70 %, 15.6 µs
+=======  =============  ================  ==================================
+
+Overshoot and settling fall together at ss_cold, so the faster loop is
+still far from its phase margin limit there. C_C is now 0.8 pF.
+
+6.6 Start near lock from an operating point
+-------------------------------------------
+
+To skip the acquisition, a lock run was started from the operating point
+with EN high and the locked CTRL and VFVC set as initial conditions. The
+converter has no consistent operating point. The divider sat in the charge
+state, so A rose to 1.32 V with no path for I_F, B fell to 0 V, and the op-
+amp's first stage, unbalanced by the set VFVC, left X at 0.67 V against
+0.53 V locked. The first transfer moved VFVC from 0.46 to 0.88 V, the
+reference lines were kicked, and the loop took 20 µs to come back, as long
+as the acquisition that it was meant to skip. The benches start from EN.
 
 7. Benches
 ==========

@@ -98,10 +98,9 @@ def step(folder):
     Converter-period windows run on from the first edge, so a window's
     index mod PHASES is its place in the modulation pattern.
 
-    The deck runs about 15 us before the step, most of it taken by the
-    start from near lock. The level before the step and its ripple
-    pattern therefore come from the last LEVEL modulation cycles before
-    the step alone (6 us, two windows of each phase), and fewer fail. The
+    The deck runs from EN and steps once the loop has settled. The level
+    before the step and its ripple pattern come from the last LEVEL
+    modulation cycles before the step (6 us, two windows of each phase). The
     stepped and final levels come from the last LEVEL modulation cycles
     before the return and before the end. The final level is at the same
     code as the first, so the two must agree within the settling band,
