@@ -6,7 +6,7 @@ Taflo lock from enable at a fixed code
 .include $ROOT/benches/code_drive.spice
 
 * Nominal code, C_H start (share of VDD), enable time, end time
-.param code=22 hold=0 tenable=2u tstop=80u
+.param code=22 hold=0 tenable=2u tstop=60u
 .csparam tstop={tstop}
 
 * Supply

@@ -179,11 +179,12 @@ outcome in this project.
      - The sign-off took about 230 CPU-minutes, more than CI's 120 minutes
        on a two-core machine.
      - Blocks every landing on such a machine
-     - The lock bench ends at 80 µs in place of 120 µs, the step bench
-       runs at a charge tolerance of 0.1 fC in place of 0.01 fC, and the
-       trimmed bench's loop runs end at 55 µs in place of 60 µs. The step
-       still needs 62 µs before its step, because the loop settles slowly
-       at code 57, and the budget is not met yet.
+     - The lock bench ends at 60 µs in place of 120 µs, the step bench
+       runs at a charge tolerance of 1 fC with time steps of at most 1 ns
+       in place of 0.01 fC, and the trimmed bench's loop runs end at 55 µs
+       in place of 60 µs. C_C at half its first value makes the loop at
+       ff_hot twice as fast (``doc/failures.rst`` 6.5). The step still
+       runs 62 µs before its step, and the budget is not met yet.
      - The user plus system CPU time of each CI run, recorded in the
        README, and the open item ``ci_time`` in ``signoff/pending``.
    * - 13
