@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG    := signoff/taflo.toml
 CORNER    ?= tt
 
-BENCHES := lock step amplifier chopper startup trimmed reach core_values core_tc converter divider oscillator reference
+BENCHES := lock step amplifier chopper startup trimmed reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference
 
 .PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple $(BENCHES)
 
@@ -44,7 +44,7 @@ end_mismatch:
 	$(SIGNOFF) sim $(CONFIG) trimmed --corner ff_hot --samples 5 --at vdd=1.98 --at temp=70
 
 ripple:
-	$(SIGNOFF) sim $(CONFIG) lock --corner ff_hot --samples 5
+	$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 5
 
 # Measurement tests
 unit:

@@ -240,10 +240,11 @@ outcome in this project.
      - Long stage-2, bias and load devices in the op-amp keep the first
        stage within about 2 mV of balance over the locked CTRL range, and
        the span is broken into its parts.
-     - Rows ``amplifier_balance`` and ``chopped_offset``, row
-       ``trim_reach``, and the corner-span table of ``doc/corners.rst``.
-       The cascode gain has no bench of its own yet and is listed in
-       ``signoff/pending`` (``cascode_gain``).
+     - Bench ``cascode`` prints the current of a copy of the core's
+       mirror unit with its drain at 0.26 V against 0.46 V (row
+       ``cascode_gain``, ±0.05 %). Rows ``amplifier_balance`` and
+       ``chopped_offset``, row ``trim_reach``, and the corner-span table
+       of ``doc/corners.rst``.
    * - 17
      - The chopped offset and the zero resistor's proportional path put a
        deterministic ripple of about four times its ±0.5 % budget on
@@ -253,7 +254,8 @@ outcome in this project.
        reduced by chopping to a sigma of about 0.2 mV on the amplifier's
        own bench.
      - Stretch row ``ripple_stretch`` on the lock bench at every corner,
-       and the ripple run on five seeds at ff_hot (``make ripple``).
+       and the ripple run on five seeds at ss_cold (``make ripple``), the
+       fastest loop (``doc/failures.rst`` 6.5).
    * - 18
      - Six off selection switches leak between VREF and FEED at ff and
        70 °C, about 1.5 % of frequency per nanoampere.

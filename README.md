@@ -212,7 +212,7 @@ make targets, listed below.
 | `span` | corner span of the trim over the ten transistor and passive corners, and its parts, into `doc/corners.rst` |
 | `crossings` | each block's shortest bench at the crossed corners, into `doc/corners.rst` |
 | `end_mismatch` | the trimmed loop at ss_cold and ff_hot on five seeds |
-| `ripple` | the lock bench's ripple at ff_hot on five seeds |
+| `ripple` | the lock bench's ripple at ss_cold, the fastest loop, on five seeds |
 | `picture` | `doc/core_layout.png` from the drawn core |
 
 ## 4. Open items
@@ -228,7 +228,6 @@ specification that are not built yet. These are listed below.
 | flow | stock OpenROAD flow of the search logic, not built |
 | planted faults | the circuit fault that moves a figure of the model, and the logic fault, not built |
 | line transient | bench of a 100 mV supply step after lock, not built |
-| cascode gain | no bench of its own for the mirror cascode's gain |
 | CI time | the whole sign-off is over its budget of 150 CPU-minutes |
 
 The planted faults that are built are `fault_circuit`, a TRANSFER decode
