@@ -306,6 +306,12 @@ C_C      Time constant  ff_hot, code 2    ss_cold, code 57
 Overshoot and settling fall together at ss_cold, so the faster loop is
 still far from its phase margin limit there. C_C is now 0.8 pF.
 
+The trimmed bench, which reads the loop at the same times, then read the
+point at ff_hot, 70 °C and 1.98 V at 4.007 MHz in place of 3.903 MHz,
+with model_agreement at 0.43 % in place of 2.2 % and a drift of −0.68 %
+in place of −1.06 % (clean-clone run of commit 8abbfb8). The loop read
+before it settled was the larger part of both misses.
+
 6.6 Start near lock from an operating point
 -------------------------------------------
 

@@ -116,12 +116,11 @@ the generic-poly strips, which Magic does not extract, and every bench of
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 33d51fe beside the project's shared files, which ran `make test`.
-Every bench simulated the extracted core with the schematics of the other
-four blocks. No figure comes from a model. The run's figures were read from
-its run folders while its last step runs were still going, so rows whose
-runs had not ended read "not read" below. The CI run of the landing prints
-every row.
+commit 8abbfb8 beside the project's shared files, with an empty HOME and
+no other job on the machine, which ran `make test`. Every bench simulated
+the extracted core with the schematics of the other four blocks. No figure
+comes from a model. signoff labels its rows "on the schematic" because
+four of the five blocks are schematics.
 
 ### 2.1 Rows
 
@@ -130,52 +129,63 @@ rows, their limits and their figures at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f_trimmed | 3.88 to 4.12 MHz | 4.012 to 4.031 | 4.007 to 4.022 | 3.904 to 3.976 |
-| f_trimmed_mismatch | 3.88 to 4.12 MHz | 4.013 to 4.043 | not run | not run |
+| f_trimmed | 3.88 to 4.12 MHz | 4.009 to 4.024 | 3.999 to 4.018 | 4.007 to 4.064 |
+| f_trimmed_mismatch | 3.88 to 4.12 MHz | 4.006 to 4.036 | not run | not run |
 | trim_search | 3.96 to 4.04 MHz | not built | not built | not built |
-| lock_time | ≤ 100 µs | 23.72 | 39.09 | 32.56 |
-| step_overshoot | ≤ 25 % | code 30: 0.63, code 57: 1.25, code 2: no figure | code 30: 1.27, code 57: 2.66, code 2: not read | code 30: 1.98, codes 2 and 57: no figure |
-| step_settle | ≤ 50 µs | code 30: 29.32, code 57: 28.22, code 2: no figure | code 30: 31.65, code 57: 26.62, code 2: not read | code 30: 38.48, codes 2 and 57: no figure |
-| trim_reach | 0.5 to 62.5 | not run | 61.40 to 61.79 | 0.81 to 1.07 |
+| lock_time | ≤ 100 µs | 36.24 | 36.20 | 33.86 |
+| lock_from_full_hold | ≤ 100 µs | 35.37 | 36.27 | 32.59 |
+| step_overshoot | ≤ 25 % | code 30: 1.38, code 57: 1.09, code 2: no figure | code 2: 0.31, code 30: 0.82, code 57: 0.70 | code 2: 1.13, code 30: 3.03, code 57: 4.54 |
+| step_settle | ≤ 50 µs | code 30: 37.40, code 57: 21.19, code 2: no figure | code 2: 33.83, code 30: 16.36, code 57: 15.64 | code 2: 37.09, code 30: 40.80, code 57: 44.67 |
+| trim_reach | 0.5 to 62.5 | not run | 61.40 to 61.79 | 0.82 to 1.08 |
 | vref_charge | ≤ 1 fC | 1.90 | 2.01 | 1.78 |
-| power | ≤ 12 µW | 6.192 | not run | not run |
-| power_stretch | ≤ 6 µW (stretch) | 6.192, missed | not run | not run |
-| model_agreement | ≤ 0.5 % | 0.21 to 0.89 | 0.75 to 0.98 | 0.40 to 2.18 |
-| drift_stretch | ±1 % (stretch) | −0.51 to +0.15 | −0.25 to +0.13 | −1.003 to +0.81 |
-| trim_spread | ±0.99 % | −0.51 to +0.15 | −0.25 to +0.13 | −1.003 to +0.81 |
-| function_typical | 3.88 to 4.12 MHz | 4.033 | not run | not run |
-| amplifier_stability | ≥ 60° | 121.2 | 115.6 | 127.7 |
+| cascode_gain | ±0.05 % | 0.0012 | 0.0015 | 0.0010 |
+| power | ≤ 12 µW | 6.133 | not run | not run |
+| power_stretch | ≤ 6 µW (stretch) | 6.133, missed | not run | not run |
+| model_agreement | ≤ 0.5 % | 0.15 to 0.54 | 0.66 to 0.74 | 0.43 to 1.78 |
+| drift_stretch | ±1 % (stretch) | −0.49 to −0.12 | −0.47 to +0.003 | −0.68 to +0.74 |
+| trim_spread | ±0.99 % | −0.49 to −0.12 | −0.47 to +0.003 | −0.68 to +0.74 |
+| function_typical | 3.88 to 4.12 MHz | 4.028 | not run | not run |
+| amplifier_stability | ≥ 60° | 109.5 | 105.3 | 107.4 |
 | amplifier_balance | ±3 mV | −2.01 | −1.82 | −2.21 |
 | reference_startup | ≤ 50 µs | 10.51 | 7.25 | 13.01 |
-| ripple_stretch | ≤ 0.5 % (stretch) | 0.73, missed | 1.06, missed | 0.80, missed |
+| ripple_stretch | ≤ 0.5 % (stretch) | 0.64, missed | 0.75, missed | 0.60, missed |
 
 The trim codes picked by the design equation were 22 at tt, 62 at ss_cold
-and 1 at ff_hot, and `trim_reach` ran on five seeds at each end corner. In
-the same run `signoff/core.toml` ended in SIGNOFF PASS with
-`reff_drift_hot` met at every corner and the layout fault caught.
+and 1 at ff_hot, and `trim_reach` ran on five seeds at each end corner. The
+lock rows run at code 22 at every corner, so their loop runs at 5.7 MHz at
+ss_cold and 3.1 MHz at ff_hot. In the same run `signoff/core.toml` ended
+in SIGNOFF PASS with `reff_drift_hot` met at every corner and the layout
+fault caught, and `signoff/taflo.toml` ended in SIGNOFF OPEN, with
+`fault_circuit` caught and every failed row on the list of open items.
 
 ### 2.2 Rows not met
 
-The step bench gave no figure at code 2 (tt, ff_hot) and code 57
-(ff_hot), because the loop had not settled to 1 % of the step before the
-step or after the return, and the project row `vref_charge` reads about
-2 fC a period on the extracted core against 1 fC. Three more binding rows
-are not met. `model_agreement` reaches 2.18 % at ff_hot,
-70 °C and 1.98 V, because the design equation stands in for the fitted
-model and the loop runs below it at ff_hot. `trim_spread` reads −1.003 %
-at the same point against −0.99 %. `trim_search` and the five `logic_`
-rows have no bench yet. The stretch rows `power_stretch` and
-`ripple_stretch` are missed and gate nothing.
+Three binding rows are not met. The step bench gave no figure at tt and
+code 2, because the level before the step and the level after the return
+differ by 0.06 % of frequency against a band of 0.053 % (1 % of the step):
+after enable the loop still creeps by about 0.01 % over the last 10 µs
+before the step. `model_agreement` reaches 1.78 % at ff_hot, 0 °C and
+1.62 V, because the design equation stands in for the fitted model. The
+project row `vref_charge` reads about 2 fC a period on the extracted core
+against 1 fC. `trim_search` and the five `logic_` rows have no bench yet.
+The stretch rows `power_stretch` and `ripple_stretch` are missed and gate
+nothing.
+
+Halving the op-amp's C_C made the loop at ff_hot twice as fast, which
+brought the step at ff_hot and code 2 within its rows and the trimmed
+frequency at ff_hot within 0.43 to 1.78 % of the design equation, where
+the run of commit 33d51fe read it up to 2.2 % below (`doc/failures.rst` 6.5).
 
 ### 2.3 CI time
 
-The run's `make test` took 2,542 s of wall time on 8 cores and 249
-CPU-minutes of user plus system time (14,932 s and 35 s, from
-`/usr/bin/time`), with another simulation job sharing the machine. That
-is over the budget of 150 CPU-minutes (open item `ci_time`). The run ended
-in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF FAIL for
-`signoff/taflo.toml`, because the step points and `vref_charge` were not
-yet on the list of open items. They are listed now.
+The run's `make test` took 3,259 s of wall time on 8 cores and 413
+CPU-minutes of user plus system time (24,701 s and 89 s, from
+`/usr/bin/time`), over the budget of 150 CPU-minutes (open item
+`ci_time`). In development runs on this machine the loop cost about
+5.4 CPU-seconds per µs of simulated time at 1 fC, so the nine step runs
+(158 µs of loop each, 20 to 30 CPU-minutes) and the eighteen trimmed runs
+(two loop runs of 55 µs each) take most of it. Three attempts at the
+budget are recorded in `doc/failures.rst` (6.1, 6.5 and 6.6).
 
 ## 3. Use
 
@@ -214,6 +224,11 @@ make targets, listed below.
 | `end_mismatch` | the trimmed loop at ss_cold and ff_hot on five seeds |
 | `ripple` | the lock bench's ripple at ss_cold, the fastest loop, on five seeds |
 | `picture` | `doc/core_layout.png` from the drawn core |
+
+The ripple record on five seeds at ss_cold gave 0.60 to 0.86 % at the lock
+bench's code 22, where the loop runs at 5.7 MHz. The closed-loop record of
+the end corners under mismatch (`end_mismatch`) has not been made: its run
+at ss_cold passed the trimmed bench's 20 minutes on a shared machine.
 
 ## 4. Open items
 
