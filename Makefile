@@ -43,8 +43,9 @@ end_mismatch:
 	$(SIGNOFF) sim $(CONFIG) trimmed --corner ss_cold --samples 5 --at vdd=1.62 --at temp=0
 	$(SIGNOFF) sim $(CONFIG) trimmed --corner ff_hot --samples 5 --at vdd=1.98 --at temp=70
 
+# Fastest loop at its trim code
 ripple:
-	$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 5
+	$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 5 --at code=62
 
 # Measurement tests
 unit:

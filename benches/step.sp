@@ -6,7 +6,7 @@ Taflo code step and return on a locked loop
 .include $ROOT/benches/code_drive.spice
 
 * Starting code, step time, return time, end time
-.param code=30 tup=62u tdown=110u tstop=158u
+.param code=30 tup=75u tdown=123u tstop=171u
 .csparam tstop={tstop}
 
 * Supply

@@ -255,9 +255,10 @@ outcome in this project.
        own bench.
      - Stretch row ``ripple_stretch`` on the lock bench at every corner,
        and the ripple run on five seeds at ss_cold (``make ripple``), the
-       fastest loop (``doc/failures.rst`` 6.5). That run, at the lock
-       bench's code 22 (5.7 MHz at ss_cold, extracted core, C_C 0.8 pF),
-       gave 0.60 to 0.86 %.
+       fastest loop (``doc/failures.rst`` 6.5). That run, at the trim
+       code 62 (extracted core, C_C 0.8 pF), gave 0.97 to 1.20 % on the
+       five seeds and 1.11 % with no mismatch, so the stretch row is
+       missed by about twice its budget.
    * - 18
      - Six off selection switches leak between VREF and FEED at ff and
        70 °C, about 1.5 % of frequency per nanoampere.

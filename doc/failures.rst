@@ -324,6 +324,19 @@ amp's first stage, unbalanced by the set VFVC, left X at 0.67 V against
 reference lines were kicked, and the loop took 20 µs to come back, as long
 as the acquisition that it was meant to skip. The benches start from EN.
 
+6.7 Creep before the step at tt
+--------------------------------
+
+In the clean-clone run of commit 8abbfb8 the step bench gave no figure at
+tt and code 2 (5.14 MHz). The level in the 6 µs before the step and the
+level after the return differed by 0.06 % of frequency against a band of
+0.053 % (1 % of the step): after the main acquisition the loop still crept
+by about 0.01 % over the last 10 µs before the step at 62 µs. The step
+now comes at 75 µs and the return at 123 µs, and a development run at tt
+and code 2 then gave 0.45 % overshoot and 31.8 µs of settling. A step run
+at ss_cold and code 2 took about 30 minutes in CI, at signoff's default
+limit, so the step bench now has 45 minutes.
+
 7. Benches
 ==========
 

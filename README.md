@@ -163,8 +163,10 @@ fault caught, and `signoff/taflo.toml` ended in SIGNOFF OPEN, with
 Three binding rows are not met. The step bench gave no figure at tt and
 code 2, because the level before the step and the level after the return
 differ by 0.06 % of frequency against a band of 0.053 % (1 % of the step):
-after enable the loop still creeps by about 0.01 % over the last 10 µs
-before the step. `model_agreement` reaches 1.78 % at ff_hot, 0 °C and
+after enable the loop still crept by about 0.01 % over the last 10 µs
+before the step. The step now comes at 75 µs, and a development run at tt
+and code 2 then met both rows (0.45 % and 31.8 µs, `doc/failures.rst`
+6.7), but the nine points have not been through CI together since. `model_agreement` reaches 1.78 % at ff_hot, 0 °C and
 1.62 V, because the design equation stands in for the fitted model. The
 project row `vref_charge` reads about 2 fC a period on the extracted core
 against 1 fC. `trim_search` and the five `logic_` rows have no bench yet.
@@ -222,11 +224,12 @@ make targets, listed below.
 | `span` | corner span of the trim over the ten transistor and passive corners, and its parts, into `doc/corners.rst` |
 | `crossings` | each block's shortest bench at the crossed corners, into `doc/corners.rst` |
 | `end_mismatch` | the trimmed loop at ss_cold and ff_hot on five seeds |
-| `ripple` | the lock bench's ripple at ss_cold, the fastest loop, on five seeds |
+| `ripple` | the lock bench's ripple at ss_cold, the fastest loop, at its trim code 62, on five seeds |
 | `picture` | `doc/core_layout.png` from the drawn core |
 
-The ripple record on five seeds at ss_cold gave 0.60 to 0.86 % at the lock
-bench's code 22, where the loop runs at 5.7 MHz. The closed-loop record of
+The ripple record at ss_cold and code 62 gave 0.97 to 1.20 % on five
+seeds and 1.11 % with no mismatch, against the stretch budget of 0.5 %
+(extracted core). The closed-loop record of
 the end corners under mismatch (`end_mismatch`) has not been made: its run
 at ss_cold passed the trimmed bench's 20 minutes on a shared machine.
 
