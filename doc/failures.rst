@@ -335,7 +335,8 @@ by about 0.01 % over the last 10 µs before the step at 62 µs. The step
 now comes at 75 µs and the return at 123 µs, and a development run at tt
 and code 2 then gave 0.45 % overshoot and 31.8 µs of settling. A step run
 at ss_cold and code 2 took about 30 minutes in CI, at signoff's default
-limit, so the step bench now has 45 minutes.
+limit, so the step bench now has 45 minutes. With the later step that
+point took about 35 minutes alone and gave 0.21 % and 33.4 µs.
 
 7. Benches
 ==========
