@@ -30,7 +30,8 @@ cload out 0 20f
 * trapezoidal rule rings on the divider's fF nodes, and longer steps span
 * switch edges. The mean over one modulation cycle (12 VCO cycles) then
 * scatters by about 0.006 % of frequency, against the 0.025 to 0.1 % band
-* of a four-code step, as at 0.1 fC and 20 ns but 13 % cheaper.
+* of a four-code step, as at 0.1 fC and 20 ns, and a 30 us run at tt
+* took 13 % less CPU time.
 .option method=gear chgtol=1e-15 klu
 
 .control

@@ -183,8 +183,9 @@ outcome in this project.
        runs at a charge tolerance of 1 fC with time steps of at most 1 ns
        in place of 0.01 fC, and the trimmed bench's loop runs end at 55 µs
        in place of 60 µs. C_C at half its first value makes the loop at
-       ff_hot twice as fast (``doc/failures.rst`` 6.5). The step still
-       runs 62 µs before its step, and the budget is not met yet.
+       ff_hot twice as fast (``doc/failures.rst`` 6.5). The step now
+       comes 75 µs after EN (``doc/failures.rst`` 6.7), and the budget is
+       not met yet.
      - The user plus system CPU time of each CI run, recorded in the
        README, and the open item ``ci_time`` in ``signoff/pending``.
    * - 13
