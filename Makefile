@@ -39,9 +39,12 @@ span:
 crossings:
 	$(PYTHON) tools/corner_span.py crossings --document doc/corners.rst
 
+# Both ends run even when one misses a row
 end_mismatch:
-	$(SIGNOFF) sim $(CONFIG) trimmed --corner ss_cold --samples 5 --at vdd=1.62 --at temp=0
-	$(SIGNOFF) sim $(CONFIG) trimmed --corner ff_hot --samples 5 --at vdd=1.98 --at temp=70
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) trimmed --corner ss_cold --samples 5 --at vdd=1.62 --at temp=0 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) trimmed --corner ff_hot --samples 5 --at vdd=1.98 --at temp=70 || status=1; \
+	exit $$status
 
 # Fastest loop at its trim code
 ripple:

@@ -26,13 +26,13 @@ vmark mark 0 pwl(0 0 {tup} 0 {tup+2n} {vdd} {tdown} {vdd} {tdown+2n} 0)
 x1 vdd 0 en code5 code4 code3 code2 code1 code0 out taflo
 cload out 0 20f
 
-* Gear integration at 1 fC with time steps of at most 1 ns: the
+* Gear integration at 0.1 fC with time steps of at most 1 ns: the
 * trapezoidal rule rings on the divider's fF nodes, and longer steps span
-* switch edges. The mean over one modulation cycle (12 VCO cycles) then
-* scatters by about 0.006 % of frequency, against the 0.025 to 0.1 % band
-* of a four-code step, as at 0.1 fC and 20 ns, and a 30 us run at tt
-* took 13 % less CPU time.
-.option method=gear chgtol=1e-15 klu
+* switch edges. At 1 fC the modulation-cycle means at ff_hot and code 30
+* wandered by 0.1 % with a 20 us period, against a band of 0.038 % (1 %
+* of the step), and read 0.06 % low. At 0.1 fC, or at 1 fC with steps of
+* 0.5 ns, they settle smoothly to the same level within 0.005 %.
+.option method=gear chgtol=1e-16 klu
 
 .control
 set num_threads=1

@@ -4,18 +4,23 @@ Taflo charge leaving VREF per converter period
 * ----------------------------------------------------------------------------
 *
 * The core runs on its divider at 4 MHz with VREF held at 0.47 V, near the
-* level where the ramp ends in lock, so the source takes every charge
-* that the pair selection moves. The charge leaving VREF in a converter
-* period is T times the source's quiet current less its mean current over
-* whole rotation cycles (6 us). The quiet current is read 100 ns into
-* each charge window, where no pair switch moves. The bench runs at 1.62
-* and 1.98 V and at 0 and 70 C, at the corner's process, and prints the
-* charge at each point, the largest, and the spread.
+* level where the ramp ends in lock, so the source takes every charge that
+* the pair selection moves. Each point runs twice, with the divider rotating
+* the pairs and with pair 1 held on VREF, and the charge leaving VREF in a
+* converter period is T times the difference of the source's mean currents
+* over one rotation cycle (3 us). The nodes that move in a period return by
+* its end, so what they couple into the held VREF cancels in both means. A
+* quiet current read at one instant did not: 100 ns into the charge window
+* the FEED pairs ramp with A, and their drawn coupling to VREF added about
+* 1.1 nA, read as 1.1 fC. The bench runs at 1.62 and 1.98 V and at 0 and 70
+* C, at the corner's process, and prints the charge at each point, the
+* largest, and the spread.
 
 .include $ROOT/benches/code_drive.spice
 
-* Nominal code, 4.000 MHz at tt
+* Nominal code, 4.000 MHz at tt, and pair rotation on (1) or held (0)
 .param code = 22
+.param rotate = 1
 
 * Supply and bias
 Vvdd VDD 0 {vdd}
@@ -59,10 +64,29 @@ Cwire_select_feed3 SELECT_FEED3 0 8f
 Cload_chop   CHOP   0 8f
 Cload_chop_b CHOP_B 0 8f
 
+* Selection gates, from the divider or held with pair 1 on VREF
+* 1 Ohm in series leaves the divider's edges as they are. The open path
+* is 1 GOhm, under 2 nA of load on a gate line.
+.param closed = 1
+.param open = 1e9
+Vselect_high SELECT_HIGH 0 {vdd}
+Rrotate_ref1  SELECT_REF1  CORE_REF1  {rotate ? closed : open}
+Rrotate_ref2  SELECT_REF2  CORE_REF2  {rotate ? closed : open}
+Rrotate_ref3  SELECT_REF3  CORE_REF3  {rotate ? closed : open}
+Rrotate_feed1 SELECT_FEED1 CORE_FEED1 {rotate ? closed : open}
+Rrotate_feed2 SELECT_FEED2 CORE_FEED2 {rotate ? closed : open}
+Rrotate_feed3 SELECT_FEED3 CORE_FEED3 {rotate ? closed : open}
+Rhold_ref1    SELECT_HIGH  CORE_REF1  {rotate ? open : closed}
+Rhold_ref2    0            CORE_REF2  {rotate ? open : closed}
+Rhold_ref3    0            CORE_REF3  {rotate ? open : closed}
+Rhold_feed1   0            CORE_FEED1 {rotate ? open : closed}
+Rhold_feed2   SELECT_HIGH  CORE_FEED2 {rotate ? open : closed}
+Rhold_feed3   SELECT_HIGH  CORE_FEED3 {rotate ? open : closed}
+
 * Device under test
 xcore VDD 0 PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ CHARGE CHARGE_B TRANSFER RESET SELECT_REF1 SELECT_REF2 SELECT_REF3
-+ SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC core
++ CHARGE CHARGE_B TRANSFER RESET CORE_REF1 CORE_REF2 CORE_REF3
++ CORE_FEED1 CORE_FEED2 CORE_FEED3 VREF VFVC core
 
 * VREF held, the op-amp input load on VFVC
 Vhold VREF 0 0.47
@@ -79,24 +103,21 @@ let charges = vector(4)
 let index = 0
 foreach celsius 0 70
 foreach supply 1.62 1.98
-alterparam vdd = $supply
-reset
-option temp=$celsius
-tran 0.5n 11u 0 2n
-let half = 0.9
-meas tran first_rise when v(charge)=half rise=5 > /dev/null
-let window_end = first_rise + 6u
-meas tran mean_current avg i(vhold) from=$&first_rise to=$&window_end > /dev/null
-let quiet = 0
-let k = 0
-while k lt 6
-  let sample_time = first_rise + k*1u + 100n
-  meas tran quiet_current find i(vhold) at=$&sample_time > /dev/null
-  let quiet = quiet + quiet_current/6
-  let k = k + 1
-end
-let charges[index] = (quiet - mean_current)*1e-6*1e15
-let index = index + 1
+  let means = vector(2)
+  foreach state 1 0
+    alterparam vdd = $supply
+    alterparam rotate = $state
+    reset
+    option temp=$celsius
+    tran 0.5n 8u 0 2n
+    let half = 0.9
+    meas tran first_rise when v(charge)=half rise=5 > /dev/null
+    let window_end = first_rise + 3u
+    meas tran mean_current avg i(vhold) from=$&first_rise to=$&window_end > /dev/null
+    let means[$state] = mean_current
+  end
+  let charges[index] = (means[0] - means[1])*1e-6*1e15
+  let index = index + 1
 end
 end
 

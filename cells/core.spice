@@ -4,8 +4,8 @@
 *
 * f = n*M/(2*C*R_EFF), R_EFF = R_H - M*R_G, n = 4, M = 2.
 * Both strings are R = R_BASE + code*R_LSB in strips: base 69, trim
-* segments 32 16 8 4 2 1, so R(63)/R(0) = 132/69 = 1.913 in strips and
-* 1.908 with heads and switches, one step 0.99 % of the range centre.
+* segments 32 16 8 4 2 1, so R(63)/R(0) = 132/69 = 1.913 in strips, and
+* the bypass switches cancel in R_EFF, one step 0.995 % of the range centre.
 * k = M*R_G/R_H = 0.578 flattens R_EFF from 0 to 70 C at tt.
 * Code 22 is the nominal code, 4.000 MHz at tt. It centres the ten
 * transistor and passive corners, which need codes 0.7 to 61.5.
@@ -62,15 +62,17 @@ XH1 HIGH1 HIGH0 VSS core_high2
 XH0 HIGH0 VSS VSS core_high1
 
 * R_H bypass switches
-* W = 1.2 keeps the six in series under 0.5 % of R_H(0) at ss, 1.62 V,
-* 70 C, and near the share of the R_G switches in their string, so their
-* temperature coefficient mostly cancels in R_EFF as the strings do.
-XSH5 HIGH5 BYPASS5 HIGH4 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSH4 HIGH4 BYPASS4 HIGH3 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSH3 HIGH3 BYPASS3 HIGH2 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSH2 HIGH2 BYPASS2 HIGH1 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSH1 HIGH1 BYPASS1 HIGH0 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XSH0 HIGH0 BYPASS0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* Size each at about half the width of its R_G partner, so that its
+* resistance is M times that switch's and the two cancel in R_EFF at every
+* code. Equal switches added four switch resistances at the carry from 31
+* to 32, a step of 1.14 % of the range centre. W = 2.1 in place of 2.0
+* evens out the lower gate drive of the R_H switches, which sit higher.
+XSH5 HIGH5 BYPASS5 HIGH4 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XSH4 HIGH4 BYPASS4 HIGH3 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XSH3 HIGH3 BYPASS3 HIGH2 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XSH2 HIGH2 BYPASS2 HIGH1 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XSH1 HIGH1 BYPASS1 HIGH0 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XSH0 HIGH0 BYPASS0 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * R_G string, B to VSS
 XG_BASE B GENERIC5 VSS core_generic69

@@ -10,10 +10,10 @@ Taflo corner span and crossings
 Note that every run of this document simulated the core's schematic,
 which since the core was drawn carries neither wire loads nor the body
 capacitance of the generic-poly strips. The signed-off benches simulate the
-extracted core, on which the ``reach`` bench in the clean-clone run of
-commit 33d51fe needed codes 61.40 to 61.79 at ss_cold and 0.81 to 1.07 at
-ff_hot on five seeds, against 63.97 to 64.30 and 1.96 to 2.12 here. The
-step sizes of section 3 do not depend on that difference.
+extracted core, on which the ``reach`` bench needed codes 61.41 to 61.80 at
+ss_cold and 0.94 to 1.20 at ff_hot on five seeds (development run with the
+R_H bypass switches at 2.1 µm), against 63.96 to 64.30 and 2.07 to 2.24
+here. The step sizes of section 3 do not depend on that difference.
 
 1. Trim range
 =============
@@ -190,106 +190,106 @@ the spread of each part over the ten combinations.
      - Op-amp offset
      - Converter charge
    * - tt
-     - 23.81
+     - 23.92
      - +0.00
      - +0.00
-     - -0.10
+     - +0.00
      - -0.00
      - +0.00
      - -0.71
    * - tt_low
-     - 58.67
+     - 58.69
      - +35.15
      - +0.00
-     - -0.01
      - +0.00
+     - -0.00
      - +0.00
      - -1.09
    * - tt_high
-     - 4.86
+     - 5.00
      - -19.13
      - +0.00
-     - -0.13
+     - +0.00
      - -0.00
      - +0.00
-     - -0.51
+     - -0.50
    * - ss_low
-     - 64.13
+     - 64.12
      - +35.15
      - +5.56
-     - +0.01
+     - -0.00
      - +0.00
      - +0.00
-     - -1.22
+     - -1.21
    * - ss_high
-     - 7.93
+     - 8.08
      - -19.13
      - +3.14
-     - -0.15
      - +0.00
+     - -0.00
      - +0.00
      - -0.56
    * - ff_low
-     - 53.70
+     - 53.73
      - +35.15
      - -5.07
-     - -0.02
      - +0.00
      - +0.00
-     - -0.98
+     - +0.00
+     - -0.97
    * - ff_high
-     - 2.06
+     - 2.18
      - -19.13
      - -2.87
-     - -0.11
+     - +0.01
      - -0.00
      - +0.00
      - -0.45
    * - sf_low
-     - 58.75
+     - 58.76
      - +35.15
      - +0.00
-     - -0.01
      - +0.00
+     - -0.00
      - +0.00
      - -1.02
    * - sf_high
-     - 4.90
+     - 5.03
      - -19.13
      - +0.00
-     - -0.12
+     - +0.00
      - -0.00
      - +0.00
      - -0.47
    * - fs_low
-     - 58.60
+     - 58.62
      - +35.15
      - -0.00
-     - -0.01
      - +0.00
+     - -0.00
      - +0.00
      - -1.16
    * - fs_high
-     - 4.82
+     - 4.96
      - -19.13
      - -0.00
-     - -0.14
      - +0.00
+     - -0.00
      - +0.00
      - -0.54
    * - spread of the ten
      -  
      - 54.28
      - 10.63
-     - 0.16
+     - 0.01
      - 0.00
      - 0.00
-     - 0.77
+     - 0.76
 
-The ten combinations need codes 2.06 (ff_high) to 64.13 (ss_low), a span of
-62.07 codes. The margin to code 0.5 is +1.56 codes and the margin to code
-62.5 is -1.63 codes. One code is 0.991 % of the period at the range centre
-at tt (0.990 to 0.992 % over the eleven corners).
+The ten combinations need codes 2.18 (ff_high) to 64.12 (ss_low), a span of
+61.94 codes. The margin to code 0.5 is +1.68 codes and the margin to code
+62.5 is -1.62 codes. One code is 0.995 % of the period at the range centre
+at tt (0.995 to 0.995 % over the eleven corners).
 
 The table below gives the trim range of each corner from the same runs: the
 frequency by the equation at codes 0 and 63, one code as a share of the
@@ -315,131 +315,131 @@ at that corner and the equation's C at the nominal code 22.
      - Drawn C (pF)
      - Equation's C (pF)
    * - tt
-     - 5.3734
+     - 5.3862
      - 2.8160
-     - 0.991
-     - 1.094 (31 to 32)
-     - 0.968
-     - 15
-     - 1.095 (31 to 32)
-     - 0.967
+     - 0.995
+     - 0.996 (8 to 9)
+     - 0.990
+     - 0
+     - 0.997 (14 to 15)
+     - 0.989
      - 0.9999
      - 1.0075
    * - tt_low
-     - 7.3796
+     - 7.4010
      - 3.8693
-     - 0.991
-     - 1.115 (31 to 32)
-     - 0.962
-     - 15
-     - 1.115 (31 to 32)
-     - 0.961
+     - 0.995
+     - 0.996 (8 to 9)
+     - 0.989
+     - 0
+     - 0.998 (28 to 29)
+     - 0.990
      - 0.8824
      - 0.8900
    * - tt_high
-     - 4.2804
+     - 4.2896
      - 2.2427
-     - 0.992
-     - 1.084 (31 to 32)
-     - 0.970
-     - 15
-     - 1.083 (31 to 32)
-     - 0.969
+     - 0.995
+     - 0.996 (0 to 1)
+     - 0.990
+     - 0
+     - 0.997 (32 to 33)
+     - 0.990
      - 1.1244
      - 1.1320
    * - ss_low
-     - 7.6886
+     - 7.7156
      - 4.0340
-     - 0.990
-     - 1.142 (31 to 32)
-     - 0.955
-     - 15
-     - 1.143 (31 to 32)
-     - 0.954
+     - 0.995
+     - 0.995 (5 to 6)
+     - 0.991
+     - 0
+     - 0.996 (45 to 46)
+     - 0.991
      - 0.8824
      - 0.8905
    * - ss_high
-     - 4.4568
+     - 4.4684
      - 2.3363
+     - 0.995
+     - 0.995 (2 to 3)
+     - 0.992
+     - 0
+     - 0.996 (46 to 47)
      - 0.991
-     - 1.104 (31 to 32)
-     - 0.965
-     - 15
-     - 1.103 (31 to 32)
-     - 0.964
      - 1.1244
      - 1.1325
    * - ff_low
-     - 7.0971
+     - 7.1143
      - 3.7191
-     - 0.991
-     - 1.094 (31 to 32)
-     - 0.968
-     - 15
-     - 1.093 (31 to 32)
-     - 0.967
+     - 0.995
+     - 0.996 (4 to 5)
+     - 0.988
+     - 0
+     - 0.998 (20 to 21)
+     - 0.988
      - 0.8824
      - 0.8894
    * - ff_high
-     - 4.1189
+     - 4.1263
      - 2.1572
-     - 0.992
-     - 1.068 (31 to 32)
-     - 0.975
-     - 15
-     - 1.067 (31 to 32)
-     - 0.974
+     - 0.995
+     - 0.997 (0 to 1)
+     - 0.989
+     - 0
+     - 0.997 (50 to 51)
+     - 0.988
      - 1.1244
      - 1.1314
    * - sf_low
-     - 7.3856
+     - 7.4057
      - 3.8715
-     - 0.991
-     - 1.108 (31 to 32)
-     - 0.964
-     - 15
-     - 1.109 (31 to 32)
-     - 0.964
+     - 0.995
+     - 0.996 (24 to 25)
+     - 0.989
+     - 0
+     - 0.997 (48 to 49)
+     - 0.989
      - 0.8824
      - 0.8895
    * - sf_high
-     - 4.2831
+     - 4.2917
      - 2.2437
-     - 0.992
-     - 1.079 (31 to 32)
-     - 0.972
-     - 15
-     - 1.079 (31 to 32)
-     - 0.970
+     - 0.995
+     - 0.996 (14 to 15)
+     - 0.990
+     - 0
+     - 0.998 (48 to 49)
+     - 0.990
      - 1.1244
      - 1.1315
    * - fs_low
-     - 7.3740
+     - 7.3969
      - 3.8672
-     - 0.990
-     - 1.123 (31 to 32)
-     - 0.960
-     - 15
-     - 1.122 (31 to 32)
-     - 0.959
+     - 0.995
+     - 0.996 (0 to 1)
+     - 0.989
+     - 0
+     - 0.997 (26 to 27)
+     - 0.989
      - 0.8824
      - 0.8905
    * - fs_high
-     - 4.2778
+     - 4.2876
      - 2.2418
-     - 0.991
-     - 1.090 (31 to 32)
-     - 0.968
-     - 15
-     - 1.089 (31 to 32)
-     - 0.967
+     - 0.995
+     - 0.996 (6 to 7)
+     - 0.990
+     - 0
+     - 0.998 (49 to 50)
+     - 0.990
      - 1.1244
      - 1.1325
 
-The largest step is 1.142 % of the range centre, at ss_low from code 31 to
-32, not under the 1 % limit. With the ratio and offset of one rotation state
-and one chopper phase in place of the means, the largest step is 1.143 %, at
-ss_low from code 31 to 32, not under the limit.
+The largest step is 0.997 % of the range centre, at ff_high from code 0 to
+1, under the 1 % limit. With the ratio and offset of one rotation state and
+one chopper phase in place of the means, the largest step is 0.998 %, at
+sf_high from code 48 to 49, under the limit.
 
 .. generated span end
 
@@ -471,24 +471,24 @@ The last column is signoff's verdict on the row ``trim_reach``.
      - Margin
      - trim_reach
    * - ss_cold
-     - 64.13
+     - 64.12
      - 64.16
      - 64.21
      - 64.30
-     - 63.97
+     - 63.96
      - 64.02
      - 0.14
      - -1.80
      - missed on the schematic
    * - ff_hot
-     - 2.06
-     - 2.12
+     - 2.18
+     - 2.24
+     - 2.21
+     - 2.18
      - 2.10
-     - 2.06
-     - 1.96
-     - 1.97
-     - 0.08
-     - +1.46
+     - 2.07
+     - 0.07
+     - +1.57
      - met on the schematic
 
 The table below gives the spread of ten fixed seeds of ``core_values`` at tt
@@ -510,17 +510,17 @@ mean where it is given in %.
      - 0.000 % (m_ratio)
    * - Op-amp offset
      - 5.372 mV (offset_static_mv)
-     - 0.015 mV (offset_mv)
+     - 0.010 mV (offset_mv)
    * - Frequency by the equation
-     - 3.612 % (f_static_mhz)
-     - 0.090 % (f_equation_mhz)
+     - 3.615 % (f_static_mhz)
+     - 0.088 % (f_equation_mhz)
    * - Frequency sigma in codes at tt
      -  
-     - 0.09 (three sigma 0.27)
+     - 0.09 (three sigma 0.26)
 
-With three sigma of 0.27 codes from the ten seeds at tt, the margin is +1.29
-codes at the low end (ff_high) and -1.90 codes at the high end (ss_low). The
-span plus six sigma needs 62.61 of the 62 codes between 0.5 and 62.5.
+With three sigma of 0.26 codes from the ten seeds at tt, the margin is +1.41
+codes at the low end (ff_high) and -1.89 codes at the high end (ss_low). The
+span plus six sigma needs 62.47 of the 62 codes between 0.5 and 62.5.
 
 .. generated mismatch end
 
@@ -538,7 +538,10 @@ error, which no row holds.
 
 .. generated crossings begin
 
-The reference ran ``reference`` at each crossing, on the schematic, by ``signoff sim runs/corners.toml reference --corner CORNER --schematic``. The table below gives each row's figure, its limit and signoff's verdict, and figures that no row holds where they are shown.
+The reference ran ``reference`` at each crossing, on the schematic, by
+``signoff sim runs/corners.toml reference --corner CORNER --schematic``. The
+table below gives each row's figure, its limit and signoff's verdict, and
+figures that no row holds where they are shown.
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +637,11 @@ The reference ran ``reference`` at each crossing, on the schematic, by ``signoff
      - at most 20
      - met on the schematic
 
-The core ran ``core_tc`` and ``core_values`` at each crossing, on the schematic, by ``signoff sim runs/corners.toml core_tc --corner CORNER --schematic`` and ``signoff sim runs/corners.toml core_values --corner CORNER --schematic``. The table below gives each row's figure, its limit and signoff's verdict, and figures that no row holds where they are shown.
+The core ran ``core_tc`` and ``core_values`` at each crossing, on the
+schematic, by ``signoff sim runs/corners.toml core_tc --corner CORNER
+--schematic`` and ``signoff sim runs/corners.toml core_values --corner
+CORNER --schematic``. The table below gives each row's figure, its limit and
+signoff's verdict, and figures that no row holds where they are shown.
 
 .. list-table::
    :header-rows: 1
@@ -648,257 +655,260 @@ The core ran ``core_tc`` and ``core_values`` at each crossing, on the schematic,
    * - ss_cold
      - core_tc
      - reff_drift_cold
-     - 0.3665 %
+     - 0.3808 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_cold
      - core_tc
      - reff_drift_hot
-     - -0.05084 %
+     - -0.07287 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_cold_high
      - core_tc
      - reff_drift_cold
-     - 0.3245 %
+     - 0.3351 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_cold_high
      - core_tc
      - reff_drift_hot
-     - 0.01199 %
+     - -0.004318 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_hot_1v62_low
      - core_tc
      - reff_drift_cold
-     - 0.1994 %
+     - 0.2084 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_hot_1v62_low
      - core_tc
      - reff_drift_hot
-     - 0.2001 %
+     - 0.186 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_hot_1v62_high
      - core_tc
      - reff_drift_cold
-     - 0.1624 %
+     - 0.169 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_hot_1v62_high
      - core_tc
      - reff_drift_hot
-     - 0.2551 %
+     - 0.2446 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - tt_low
      - core_tc
      - reff_drift_cold
-     - 0.2785 %
+     - 0.2886 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - tt_low
      - core_tc
      - reff_drift_hot
-     - 0.08111 %
+     - 0.06523 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - tt_high
      - core_tc
      - reff_drift_cold
-     - 0.2393 %
+     - 0.2467 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - tt_high
      - core_tc
      - reff_drift_hot
-     - 0.1396 %
+     - 0.1279 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_low
      - core_tc
      - reff_drift_cold
-     - 0.3684 %
+     - 0.381 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_low
      - core_tc
      - reff_drift_hot
-     - -0.05319 %
+     - -0.07302 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_high
      - core_tc
      - reff_drift_cold
-     - 0.3259 %
+     - 0.3352 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_high
      - core_tc
      - reff_drift_hot
-     - 0.01027 %
+     - -0.004421 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_low
      - core_tc
      - reff_drift_cold
-     - 0.2 %
+     - 0.208 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_low
      - core_tc
      - reff_drift_hot
-     - 0.1992 %
+     - 0.1865 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_high
      - core_tc
      - reff_drift_cold
-     - 0.1628 %
+     - 0.1687 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ff_high
      - core_tc
      - reff_drift_hot
-     - 0.2544 %
+     - 0.2449 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - sf_low
      - core_tc
      - reff_drift_cold
-     - 0.2796 %
+     - 0.2888 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - sf_low
      - core_tc
      - reff_drift_hot
-     - 0.0795 %
+     - 0.06483 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - sf_high
      - core_tc
      - reff_drift_cold
-     - 0.2401 %
+     - 0.2469 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - sf_high
      - core_tc
      - reff_drift_hot
-     - 0.1385 %
+     - 0.1276 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - fs_low
      - core_tc
      - reff_drift_cold
-     - 0.2773 %
+     - 0.2883 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - fs_low
      - core_tc
      - reff_drift_hot
-     - 0.08299 %
+     - 0.06569 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - fs_high
      - core_tc
      - reff_drift_cold
-     - 0.2384 %
+     - 0.2465 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - fs_high
      - core_tc
      - reff_drift_hot
-     - 0.141 %
+     - 0.1282 %
      - at least -0.55, at most 0.55
      - met on the schematic
    * - ss_cold
      - core_values
      - no row
-     - f_equation_mhz 5.819, m_ratio 2, offset_mv 0.00807
+     - f_equation_mhz 5.828, m_ratio 2, offset_mv 0.008058
      -  
      - ran
    * - ss_cold_high
      - core_values
      - no row
-     - f_equation_mhz 3.373, m_ratio 2, offset_mv 0.008126
+     - f_equation_mhz 3.377, m_ratio 2, offset_mv 0.008047
      -  
      - ran
    * - ff_hot_1v62_low
      - core_values
      - no row
-     - f_equation_mhz 5.377, m_ratio 2, offset_mv 0.005914
+     - f_equation_mhz 5.384, m_ratio 2, offset_mv 0.005899
      -  
      - ran
    * - ff_hot_1v62_high
      - core_values
      - no row
-     - f_equation_mhz 3.118, m_ratio 2, offset_mv 0.006178
+     - f_equation_mhz 3.121, m_ratio 2, offset_mv 0.006089
      -  
      - ran
    * - tt_low
      - core_values
      - no row
-     - f_equation_mhz 5.605, m_ratio 2, offset_mv 0.006053
+     - f_equation_mhz 5.612, m_ratio 2, offset_mv 0.00604
      -  
      - ran
    * - tt_high
      - core_values
      - no row
-     - f_equation_mhz 3.25, m_ratio 2, offset_mv 0.006068
+     - f_equation_mhz 3.253, m_ratio 2, offset_mv 0.005989
      -  
      - ran
    * - ss_low
      - core_values
      - no row
-     - f_equation_mhz 5.843, m_ratio 2, offset_mv 0.006544
+     - f_equation_mhz 5.851, m_ratio 2, offset_mv 0.00653
      -  
      - ran
    * - ss_high
      - core_values
      - no row
-     - f_equation_mhz 3.385, m_ratio 2, offset_mv 0.006594
+     - f_equation_mhz 3.388, m_ratio 2, offset_mv 0.006513
      -  
      - ran
    * - ff_low
      - core_values
      - no row
-     - f_equation_mhz 5.389, m_ratio 2, offset_mv 0.005575
+     - f_equation_mhz 5.394, m_ratio 2, offset_mv 0.005563
      -  
      - ran
    * - ff_high
      - core_values
      - no row
-     - f_equation_mhz 3.127, m_ratio 2, offset_mv 0.005563
+     - f_equation_mhz 3.129, m_ratio 2, offset_mv 0.005485
      -  
      - ran
    * - sf_low
      - core_values
      - no row
-     - f_equation_mhz 5.609, m_ratio 2, offset_mv 0.005439
+     - f_equation_mhz 5.615, m_ratio 2, offset_mv 0.005426
      -  
      - ran
    * - sf_high
      - core_values
      - no row
-     - f_equation_mhz 3.252, m_ratio 2, offset_mv 0.005491
+     - f_equation_mhz 3.254, m_ratio 2, offset_mv 0.005405
      -  
      - ran
    * - fs_low
      - core_values
      - no row
-     - f_equation_mhz 5.602, m_ratio 2, offset_mv 0.006938
+     - f_equation_mhz 5.609, m_ratio 2, offset_mv 0.006927
      -  
      - ran
    * - fs_high
      - core_values
      - no row
-     - f_equation_mhz 3.248, m_ratio 2, offset_mv 0.006968
+     - f_equation_mhz 3.251, m_ratio 2, offset_mv 0.006895
      -  
      - ran
 
-The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff sim runs/corners.toml amplifier --corner CORNER --schematic``. The table below gives each row's figure, its limit and signoff's verdict, and figures that no row holds where they are shown.
+The amplifier ran ``amplifier`` at each crossing, on the schematic, by
+``signoff sim runs/corners.toml amplifier --corner CORNER --schematic``. The
+table below gives each row's figure, its limit and signoff's verdict, and
+figures that no row holds where they are shown.
 
 .. list-table::
    :header-rows: 1
@@ -918,7 +928,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ss_cold
      - amplifier
      - amplifier_stability
-     - 115.6 deg
+     - 105.3 deg
      - at least 60
      - met on the schematic
    * - ss_cold_high
@@ -930,7 +940,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ss_cold_high
      - amplifier
      - amplifier_stability
-     - 121.6 deg
+     - 112.5 deg
      - at least 60
      - met on the schematic
    * - ff_hot_1v62_low
@@ -942,7 +952,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ff_hot_1v62_low
      - amplifier
      - amplifier_stability
-     - 118.9 deg
+     - 104.6 deg
      - at least 60
      - met on the schematic
    * - ff_hot_1v62_high
@@ -954,7 +964,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ff_hot_1v62_high
      - amplifier
      - amplifier_stability
-     - 125.1 deg
+     - 109.1 deg
      - at least 60
      - met on the schematic
    * - tt_low
@@ -966,7 +976,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - tt_low
      - amplifier
      - amplifier_stability
-     - 118 deg
+     - 106.1 deg
      - at least 60
      - met on the schematic
    * - tt_high
@@ -978,7 +988,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - tt_high
      - amplifier
      - amplifier_stability
-     - 124.1 deg
+     - 112.1 deg
      - at least 60
      - met on the schematic
    * - ss_low
@@ -990,7 +1000,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ss_low
      - amplifier
      - amplifier_stability
-     - 116.4 deg
+     - 104.9 deg
      - at least 60
      - met on the schematic
    * - ss_high
@@ -1002,7 +1012,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ss_high
      - amplifier
      - amplifier_stability
-     - 122.5 deg
+     - 111.4 deg
      - at least 60
      - met on the schematic
    * - ff_low
@@ -1014,7 +1024,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ff_low
      - amplifier
      - amplifier_stability
-     - 119.3 deg
+     - 107.1 deg
      - at least 60
      - met on the schematic
    * - ff_high
@@ -1026,7 +1036,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - ff_high
      - amplifier
      - amplifier_stability
-     - 125.4 deg
+     - 112.4 deg
      - at least 60
      - met on the schematic
    * - sf_low
@@ -1038,7 +1048,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - sf_low
      - amplifier
      - amplifier_stability
-     - 116.9 deg
+     - 105.5 deg
      - at least 60
      - met on the schematic
    * - sf_high
@@ -1050,7 +1060,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - sf_high
      - amplifier
      - amplifier_stability
-     - 122.7 deg
+     - 111.7 deg
      - at least 60
      - met on the schematic
    * - fs_low
@@ -1062,7 +1072,7 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - fs_low
      - amplifier
      - amplifier_stability
-     - 119 deg
+     - 106.7 deg
      - at least 60
      - met on the schematic
    * - fs_high
@@ -1074,11 +1084,14 @@ The amplifier ran ``amplifier`` at each crossing, on the schematic, by ``signoff
    * - fs_high
      - amplifier
      - amplifier_stability
-     - 125.4 deg
+     - 112.1 deg
      - at least 60
      - met on the schematic
 
-The oscillator ran ``oscillator`` at each crossing, on the schematic, by ``signoff sim runs/corners.toml oscillator --corner CORNER --schematic``. The table below gives each row's figure, its limit and signoff's verdict, and figures that no row holds where they are shown.
+The oscillator ran ``oscillator`` at each crossing, on the schematic, by
+``signoff sim runs/corners.toml oscillator --corner CORNER --schematic``.
+The table below gives each row's figure, its limit and signoff's verdict,
+and figures that no row holds where they are shown.
 
 .. list-table::
    :header-rows: 1
@@ -1258,7 +1271,10 @@ The oscillator ran ``oscillator`` at each crossing, on the schematic, by ``signo
      - at least 7.5
      - met on the schematic
 
-The divider ran ``divider`` at each crossing, on the schematic, by ``signoff sim runs/corners.toml divider --corner CORNER --schematic``. The table below gives each row's figure, its limit and signoff's verdict, and figures that no row holds where they are shown.
+The divider ran ``divider`` at each crossing, on the schematic, by ``signoff
+sim runs/corners.toml divider --corner CORNER --schematic``. The table below
+gives each row's figure, its limit and signoff's verdict, and figures that
+no row holds where they are shown.
 
 .. list-table::
    :header-rows: 1
@@ -1354,7 +1370,10 @@ The divider ran ``divider`` at each crossing, on the schematic, by ``signoff sim
      - at least 1
      - met on the schematic
 
-The converter ran ``converter`` at each crossing, on the schematic, by ``signoff sim runs/corners.toml converter --corner CORNER --schematic``. The table below gives each row's figure, its limit and signoff's verdict, and figures that no row holds where they are shown.
+The converter ran ``converter`` at each crossing, on the schematic, by
+``signoff sim runs/corners.toml converter --corner CORNER --schematic``. The
+table below gives each row's figure, its limit and signoff's verdict, and
+figures that no row holds where they are shown.
 
 .. list-table::
    :header-rows: 1
@@ -1374,13 +1393,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ss_cold
      - converter
      - converter_supply
-     - -0.03003 %
+     - -0.02995 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ss_cold
      - converter
      - no row
-     - charge_error_pct -0.2734
+     - charge_error_pct -0.2736
      -  
      - ran
    * - ss_cold_high
@@ -1392,13 +1411,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ss_cold_high
      - converter
      - converter_supply
-     - -0.05689 %
+     - -0.05684 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ss_cold_high
      - converter
      - no row
-     - charge_error_pct -0.255
+     - charge_error_pct -0.2552
      -  
      - ran
    * - ff_hot_1v62_low
@@ -1410,13 +1429,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ff_hot_1v62_low
      - converter
      - converter_supply
-     - -0.03447 %
+     - -0.03445 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ff_hot_1v62_low
      - converter
      - no row
-     - charge_error_pct -0.2473
+     - charge_error_pct -0.2475
      -  
      - ran
    * - ff_hot_1v62_high
@@ -1428,13 +1447,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ff_hot_1v62_high
      - converter
      - converter_supply
-     - -0.02514 %
+     - -0.02511 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ff_hot_1v62_high
      - converter
      - no row
-     - charge_error_pct -0.2524
+     - charge_error_pct -0.2526
      -  
      - ran
    * - tt_low
@@ -1446,13 +1465,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - tt_low
      - converter
      - converter_supply
-     - -0.03092 %
+     - -0.03084 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - tt_low
      - converter
      - no row
-     - charge_error_pct -0.2437
+     - charge_error_pct -0.2438
      -  
      - ran
    * - tt_high
@@ -1464,13 +1483,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - tt_high
      - converter
      - converter_supply
-     - -0.04943 %
+     - -0.04933 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - tt_high
      - converter
      - no row
-     - charge_error_pct -0.2419
+     - charge_error_pct -0.242
      -  
      - ran
    * - ss_low
@@ -1482,13 +1501,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ss_low
      - converter
      - converter_supply
-     - -0.0241 %
+     - -0.02404 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ss_low
      - converter
      - no row
-     - charge_error_pct -0.2665
+     - charge_error_pct -0.2667
      -  
      - ran
    * - ss_high
@@ -1500,13 +1519,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ss_high
      - converter
      - converter_supply
-     - -0.07272 %
+     - -0.07266 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ss_high
      - converter
      - no row
-     - charge_error_pct -0.2281
+     - charge_error_pct -0.2283
      -  
      - ran
    * - ff_low
@@ -1518,13 +1537,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ff_low
      - converter
      - converter_supply
-     - 0.04867 %
+     - 0.04869 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ff_low
      - converter
      - no row
-     - charge_error_pct -0.2825
+     - charge_error_pct -0.2827
      -  
      - ran
    * - ff_high
@@ -1536,13 +1555,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - ff_high
      - converter
      - converter_supply
-     - 0.04601 %
+     - 0.04604 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - ff_high
      - converter
      - no row
-     - charge_error_pct -0.299
+     - charge_error_pct -0.2991
      -  
      - ran
    * - sf_low
@@ -1554,13 +1573,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - sf_low
      - converter
      - converter_supply
-     - -0.06303 %
+     - -0.06302 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - sf_low
      - converter
      - no row
-     - charge_error_pct -0.2928
+     - charge_error_pct -0.293
      -  
      - ran
    * - sf_high
@@ -1572,13 +1591,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - sf_high
      - converter
      - converter_supply
-     - -0.09372 %
+     - -0.09371 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - sf_high
      - converter
      - no row
-     - charge_error_pct -0.2962
+     - charge_error_pct -0.2964
      -  
      - ran
    * - fs_low
@@ -1590,13 +1609,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - fs_low
      - converter
      - converter_supply
-     - -0.005592 %
+     - -0.0144 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - fs_low
      - converter
      - no row
-     - charge_error_pct -0.2562
+     - charge_error_pct -0.2564
      -  
      - ran
    * - fs_high
@@ -1608,13 +1627,13 @@ The converter ran ``converter`` at each crossing, on the schematic, by ``signoff
    * - fs_high
      - converter
      - converter_supply
-     - -0.07135 %
+     - -0.07394 %
      - at least -0.3, at most 0.3
      - met on the schematic
    * - fs_high
      - converter
      - no row
-     - charge_error_pct -0.2218
+     - charge_error_pct -0.222
      -  
      - ran
 
@@ -1628,17 +1647,17 @@ Every row was met at every crossing, and every bench ran.
 6.1 The span does not fit the trim
 ----------------------------------
 
-The ten combinations need codes 2.06 (ff_high) to 64.13 (ss_low), a span of
-62.07 codes, and with six sigma of mismatch from the ten seeds at tt they
-need 62.61 of the 62 codes between 0.5 and 62.5 (sections 3.2 and 4, from
+The ten combinations need codes 2.18 (ff_high) to 64.12 (ss_low), a span of
+61.94 codes, and with six sigma of mismatch from the ten seeds at tt they
+need 62.47 of the 62 codes between 0.5 and 62.5 (sections 3.2 and 4, from
 the schematic). No placement of the range holds them. As placed, ss_low
-lies 1.63 codes above 62.5, so the row ``trim_reach`` misses at ss_cold for
-every seed (63.97 to 64.30) while ff_hot keeps 1.46 codes.
+lies 1.62 codes above 62.5, so the row ``trim_reach`` misses at ss_cold for
+every seed on the schematic (63.96 to 64.30) while ff_hot keeps 1.57 codes.
 
 The sheet and MIM part spreads 54.28 codes. It is the kit's own spread of
 R·C, which the trim exists to absorb. The switches, the mirror ratio and the
-op-amp offset move the needed code by 0.15 codes or less at every corner,
-and the converter charge narrows the span by 0.77 codes. The part that does
+op-amp offset move the needed code by 0.01 codes or less at every corner,
+and the converter charge narrows the span by 0.76 codes. The part that does
 not fit is the poly width. It adds 5.56 codes at ss_low and takes 2.87 codes
 at ff_high, 8.43 codes at the two ends of the span. At ss the transistor
 corner lowers R_H by 0.77 % and raises R_G by 1.55 % against tt at the same
@@ -1646,36 +1665,37 @@ passives (ff the reverse), and the subtraction multiplies both by
 1/(1 − k) ≈ 2.4, so R_EFF moves by 4.1 %. Of this, 1.9 % comes from R_H
 (high poly, 1.41 µm, ``core_high1``) and 2.2 % from R_G (generic poly,
 1.5 µm, ``core_generic1``). These shares come from the same span runs at
-code 63, where no bypass switch conducts. A cut of 0.61 codes, about 7 % of
+code 63, where no bypass switch conducts. A cut of 0.47 codes, about 6 % of
 the poly width part, lets the span and six sigma fit, once the range is
 centred again by the strip length.
 
-6.2 Steps over 1 % at the carries
----------------------------------
+6.2 Steps at the carries
+------------------------
 
-Fifteen steps of every corner are 1 % of the range centre or more, and the
-largest is 1.142 % (ss_low, code 31 to 32), from the schematic runs of
-section 3.2. They are the carries over two bits or more. At code 31 one
-bypass switch conducts and at code 32 five do, so four more switch
-resistances enter each string. At tt R_H steps by 24.6 kΩ from code 30 to 31
-and by 27.7 kΩ from code 31 to 32, and the drop on the conducting switches
-rises from 0.029 % to 0.129 % of R_H (``core_values`` at those codes in the
-span runs). The source is the six equal bypass switches of each string (XSH0
-to XSH5 at W = 1.2 µm, XSG0 to XSG5 at W = 4 µm). A unit step is 0.99 % of
-the range centre, so a carry may add at most about 1 % of a step. Switch
-resistances weighted like their segments (the bit-5 switch 32 times the
-bit-0 switch) add to the strings linearly in the code and remove the carry
-error by construction.
+Every step is under 1 % of the range centre at every corner, the largest
+0.997 % (ff_high, code 0 to 1) and 0.998 % with the ratio and offset of one
+rotation state and one chopper phase (section 3.2). One code is 0.995 % of
+the range centre, so a step may differ from it by only about 0.5 % of a
+step. The carries once reached 1.142 % (ss_low, code 31 to 32), because
+the six bypass switches of each string were equal (R_H 1.2 µm, R_G 4 µm).
+At code 31 one bypass switch conducts and at code 32 five do, so four more
+switch resistances entered each string, and the R_H switches added about
+1.3 times what M times the R_G switches took off. The R_H switches are now
+2.1 µm wide, so that each has about M times the resistance of its R_G
+partner and the two cancel in R_EFF at every code. The cancellation also
+took the switches out of R_EFF at code 0, which lifted one code from 0.990
+to 0.995 % of the range centre and narrowed the span by 0.13 codes.
 
 6.3 Crossings
 -------------
 
 Every row was met at every crossing, and every bench ran (section 5, from
-the schematic). No block stops working or misses a row at a crossing. The
-closest figures to their limits are the amplifier's balance, −2.24 mV
-against ±3 mV at ff_hot_1v62_high, the R_EFF drift from 27 to 0 °C,
-0.368 % against ±0.55 % at ss_low, and the ring's highest frequency,
-8.05 MHz against at least 7.5 MHz at ff_hot_1v62_high.
+the schematic, with the R_H bypass switches at 2.1 µm). No block stops
+working or misses a row at a crossing. The closest figures to their limits
+are the amplifier's balance, −2.24 mV against ±3 mV at ff_hot_1v62_high, the
+R_EFF drift from 27 to 0 °C, 0.381 % against ±0.55 % at ss_low, and the
+ring's highest frequency, 8.05 MHz against at least 7.5 MHz at
+ff_hot_1v62_high.
 
 6.4 What these runs leave out
 -----------------------------

@@ -123,12 +123,11 @@ their outcome in this project.
        point, 27 °C included, so that the highest over the lowest
        frequency is at most 1.02 at every corner, and budget the drift to
        it.
-     - Not built. The row needs a bench that runs the loop at all five
-       points of a corner in one run, and comes with the search. Listed in
-       ``signoff/pending`` (``trim_spread``). The drift figures of
-       ``trimmed`` from the CI run of the schematic span −0.71 % to
-       +0.21 %, so the highest over the lowest frequency at one code is
-       at most 1.0072 in any one corner (ff_hot).
+     - Row ``trim_spread`` (bench ``trimmed``) holds the drift of each
+       point from the loop run at 1.8 V and 27 °C at the same code within
+       ±0.99 %, at 1.62 and 1.98 V and at 0 and 70 °C at every corner,
+       which keeps the highest over the lowest frequency at most 1.02.
+       Its figures are in the README.
    * - 10
      - The trim leaves about 0.2 % of reach at the end corners, so a 1 %
        mirror mismatch at the end of the range is not trimmed out.
@@ -136,14 +135,13 @@ their outcome in this project.
      - Trim ratio raised to 1.913 (steps of 0.995 % of the range centre,
        from 69 base strips and 63 trim strips in each string). Mismatch
        runs of the search at both end corners come with the search.
-     - Still open. The ten corner combinations need codes 0.65 to 61.5 by
-       the design equation on the core's block bench, so 1.5 codes of
-       margin remain at the low-passive end and 0.65 at the high-passive
-       end. Three samples of ``core_values`` under mismatch at tt show a
-       mirror ratio sigma of 0.58 % and an op-amp offset sigma of 2.9 mV,
-       each worth about 1.4 % of frequency, so three sigma does not fit.
-       The mismatch runs of the search are not built. Both are listed in
-       ``signoff/pending`` (``search_end_mismatch``).
+     - Row ``trim_reach`` (bench ``reach``, five seeds at ss_cold and
+       ff_hot), the corner-span and mismatch tables of
+       ``doc/corners.rst``, and the closed-loop runs at the end corners
+       under mismatch (``make end_mismatch``, README section 3.2). The
+       mismatch cancellation of case 11 brought the frequency sigma at a
+       code from 3.6 % to 0.09 % (ten seeds at tt, schematic,
+       ``doc/corners.rst`` section 4).
 
 3. Review of the first cut
 ==========================
@@ -180,12 +178,15 @@ outcome in this project.
        on a two-core machine.
      - Blocks every landing on such a machine
      - The lock bench ends at 60 µs in place of 120 µs, the step bench
-       runs at a charge tolerance of 1 fC with time steps of at most 1 ns
-       in place of 0.01 fC, and the trimmed bench's loop runs end at 55 µs
+       runs at a charge tolerance of 0.1 fC with time steps of at most 1 ns
+       in place of 0.01 fC (1 fC left a numerical wander at ff_hot,
+       ``doc/failures.rst`` 6.10), and the trimmed bench's loop runs end at 55 µs
        in place of 60 µs. C_C at half its first value makes the loop at
        ff_hot twice as fast (``doc/failures.rst`` 6.5). The step now
-       comes 75 µs after EN (``doc/failures.rst`` 6.7), and the budget is
-       not met yet.
+       comes 75 µs after EN (``doc/failures.rst`` 6.7). The trimmed bench
+       runs its loop run at 1.8 V and 27 °C once for each corner and
+       mismatch sample (``doc/failures.rst`` 6.9). The budget is not met
+       yet.
      - The user plus system CPU time of each CI run, recorded in the
        README, and the open item ``ci_time`` in ``signoff/pending``.
    * - 13
@@ -219,8 +220,9 @@ outcome in this project.
      - Break-before-make selection gates with a gap of 6 to 10 ns, and the
        rotation moves late in the charge window while FEED is near VREF.
      - Bench ``vref_charge`` at every corner prints the charge leaving VREF
-       per period at 1.62 and 1.98 V and at 0 and 70 °C (row
-       ``vref_charge``), and bench ``divider`` prints the selection gap
+       per period at 1.62 and 1.98 V and at 0 and 70 °C, against the same
+       run with the rotation held (row ``vref_charge``), and bench
+       ``divider`` prints the selection gap
        and checks the rotation order (``select_gap_ns``,
        ``select_errors``).
    * - 15

@@ -121,6 +121,30 @@ seeds. Both strips are now 1.8 % shorter than in the first cut (R_H
 108.57 µm, R_G 218.69 µm), and the end corners need codes 0.81 to 1.07
 (ff_hot) and 61.4 to 61.79 (ss_cold) on five seeds of the extracted core.
 
+3.6 Steps over 1 % at the carries
+---------------------------------
+
+Fifteen steps of every corner were 1 % of the range centre or more, the
+largest 1.142 % (ss with low passives, code 31 to 32, schematic). They were
+the carries over two bits or more. At code 31 one bypass switch conducts
+and at code 32 five do, so four more switch resistances entered each
+string. A unit step is 0.99 % of the range centre, so a carry may add only
+about 1 % of a step. The six bypass switches of each string were equal
+(R_H 1.2 µm, R_G 4 µm), so the R_H switches added about 1.3 times the
+resistance that M times the R_G switches took off.
+
+The R_H switches are now 2.1 µm wide, so that each has about M times the
+resistance of its R_G partner and the pair cancels in R_EFF at every code.
+Runs of ``core_values`` at codes 0, 15, 16, 30 to 33, 47, 48 and 63 at
+ss with low passives gave a largest step of 1.0005 % at 2.0 µm, 0.9955 %
+at 2.1 µm and 0.9974 % at 2.2 µm (schematic). The R_H switches sit higher
+in their string than the R_G switches in theirs, so they see less gate
+drive and need a little more than half the width. The cancellation also
+lifts one code from 0.990 to 0.995 % of the range centre, because the
+switches no longer add to R_EFF at code 0. Over all 64 codes at the eleven
+corners of ``make span`` (schematic) the largest step is now 0.997 %, and
+no step is 1 % or more.
+
 4. Oscillator
 =============
 
@@ -237,8 +261,9 @@ Tolerance      Largest     Scatter    Mean at      CPU time
 
 The lock bench, which the trimmed bench runs, now takes steps of at most
 3 ns at 1 fC, for a third of the scatter at the same CPU time. The step
-bench takes steps of at most 1 ns at 1 fC, as quiet as 0.1 fC and 13 %
-cheaper.
+bench took steps of at most 1 ns at 1 fC, which at tt was as quiet as
+0.1 fC and 13 % cheaper. At ff_hot it was not (6.10), and the step bench
+now runs at 0.1 fC and 1 ns.
 
 6.2 Output edges between time points
 ------------------------------------
@@ -338,6 +363,87 @@ at ss_cold and code 2 took about 30 minutes in CI, at signoff's default
 limit, so the step bench now has 45 minutes. With the later step that
 point took about 35 minutes alone and gave 0.21 % and 33.4 µs.
 
+6.8 Looser solver settings
+--------------------------
+
+To cut the CPU time of the loop benches, the lock bench at tt and code 22
+(extracted core, 55 µs, as the trimmed bench runs it) was run with one
+solver setting changed at a time and read on its last three modulation
+cycles.
+
+The table below gives the runs, all on this machine at the same time.
+
+==================  ========  ==========  ============
+Setting             CPU time  Frequency   Against base
+==================  ========  ==========  ============
+base (3 ns, 1 fC)   210 s     4.0246 MHz  reference
+trtol = 15          117 s     4.0356 MHz  +0.27 %
+trtol = 30          99 s      4.0332 MHz  +0.21 %
+reltol = 2e-3       118 s     4.0332 MHz  +0.21 %
+largest step 10 ns  218 s     4.0326 MHz  +0.20 %
+bypass = 1          150 s     4.0303 MHz  +0.14 %
+==================  ========  ==========  ============
+
+Every cheaper setting moved the frequency by 0.14 to 0.27 %, against a
+model_agreement limit of 0.5 % and a step band of 0.025 to 0.1 %, and
+bypass also moved the lock time from 35.2 to 39.0 µs. None was taken.
+Eight copies of a 10 µs run at once took 24.1 s of CPU time each against
+22.6 s for two, so the loop's cost does not come from sharing the
+machine. It is about 5 CPU-seconds per µs once locked, 155 time points
+per VCO period.
+
+6.9 Repeated loop runs of the trimmed bench
+-------------------------------------------
+
+Every point of the trimmed bench ran two loop runs, one at the point and
+one at 1.8 V and 27 °C for the drift. The second is the same run for the
+four points of a corner and for both temperatures of a mismatch sample,
+so 18 of the 36 loop runs repeated another. The bench now names that run
+by its deck (the cells' text in place of their path, without comments),
+and the first point to need it runs it beside the point folders while
+the others wait on a lock and read its frequency. The tt corner of the
+bench (four points and six mismatch runs) then ran 14 loop runs in place
+of 20, 3,636 CPU-seconds and 790 s of wall time (development run). Its
+first version wrote the shared frequency as NumPy's repr, which no point
+could read back, so the test's stand-in for the lock figures now returns
+NumPy scalars as ``post.lock`` does.
+
+6.10 Wander of the step levels at ff_hot
+----------------------------------------
+
+In the clean-clone run of commit b3327b1 the step bench gave no figure at
+ff_hot, codes 30 and 57, because the levels before the step and after the
+return differed by more than the band. At code 30 they differed by
+1.87 kHz against a band of 1.07 kHz (1 % of a 107 kHz step, 0.038 % of
+frequency). The modulation-cycle means at ff_hot wandered by about 0.1 %
+with a period near 20 µs, a standard deviation of 0.03 to 0.06 % over
+each level's span, against 0.005 to 0.015 % at tt and ss_cold once
+settled. The same start at ff_hot and code 30 was run to 80 µs with one
+setting changed at a time.
+
+The table below gives those runs, read on the modulation-cycle means
+from 40 µs.
+
+==================  ========  ==========  ==========================
+Setting             CPU time  Mean        Means after 50 µs
+==================  ========  ==========  ==========================
+1 fC, 1 ns          367 s     2.8373 MHz  wander by ±0.1 %
+1 fC, 0.5 ns        660 s     2.8390 MHz  settle smoothly
+0.1 fC, 1 ns        538 s     2.8389 MHz  settle smoothly
+0.1 fC, 3 ns        447 s     2.8381 MHz  wander by ±0.03 %
+==================  ========  ==========  ==========================
+
+The wander is numerical. The two tighter settings agree within 0.005 %,
+and 1 fC at 1 ns also read the level 0.06 % low. The step bench now runs
+at 0.1 fC and 1 ns, the cheaper of the two, which costs about 47 % more
+CPU time. In the clean-clone run of commit 67afe6e the step rows were
+met at eight points, ff_hot among them, and the run at ss_cold and code 2
+had not finished after the bench's 60 minutes. In the clean-clone run of
+commit abc412d, with 90 minutes, that run took 40 minutes and met both
+rows (0.19 %, 34.2 µs). The lock and trimmed
+benches stay at 1 fC and 3 ns. Their error at ff_hot was not measured,
+and the step deck at 1 fC and 1 ns read 0.06 % low there.
+
 7. Benches
 ==========
 
@@ -361,3 +467,23 @@ bench uses the gear method.
 An ideal-source stand-in for the reference read R_H 0.06 % low, because the
 test steps disturbed its bias. With the real reference the two-point R_H
 agrees with a DC check to 1e-4.
+
+7.4 Charge leaving VREF read at a ramping instant
+-------------------------------------------------
+
+Bench ``vref_charge`` read about 2 fC a period on the extracted core (1.78
+to 2.01 fC over the corners) against 0.54 fC on the schematic. It took the
+charge as T times a quiet current, read 100 ns into each charge window,
+less the mean current. At that instant the two FEED pairs ramp with A at
+about 0.4 mV/ns, and the drawn core couples each pair node to VREF with
+0.56 to 1.38 fF, which the schematic did not carry. Read at other instants
+of the period, the same run at tt, 1.8 V and 27 °C gave 1.88 fC up to
+450 ns into the window and 0.39 to 0.60 fC between 600 and 900 ns, where
+FEED sits on B and nothing moves. The coupled current returns within each
+period, so it is no charge taken from VREF.
+
+The bench now runs each point twice, with the divider rotating the pairs
+and with pair 1 held on VREF through 1 Ω, and takes T times the difference
+of the two mean currents over one rotation cycle. At tt the charge is 0.35
+to 0.68 fC (development run of the extracted core), and a window of two
+rotation cycles gave the same to 0.03 fC.

@@ -22,7 +22,7 @@ SWITCH_W         = 0.42
 SWITCH_L         = 0.15
 INVERTER_W       = 0.42
 INVERTER_L       = 0.15
-HIGH_BYPASS_W    = 1.2
+HIGH_BYPASS_W    = 2.1
 GENERIC_BYPASS_W = 4.0
 BYPASS_L         = 0.15
 

@@ -14,9 +14,14 @@ follower) moves the lock point to V_FVC = V_REF - V_OS, which adds
 -V_OS/I_R to R_EFF.
 R_H and R_G are linear in the code, so two block runs at codes 0 and 63
 place the code, and block runs at its neighbours pick the nearest. The
-loop then runs at that code at the point and at 1.8 V and 27 C.
+loop then runs at that code at the point and at 1.8 V and 27 C. The run
+at 1.8 V and 27 C is the same for every point of a corner, and for both
+temperatures of a mismatch sample, so the first point to need it runs it
+beside the point folders and the others read its result.
 """
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -67,10 +72,11 @@ class Corner:
             f".temp {temp}", f".param vdd={vdd}",
             f".param {overrides}" if overrides else "", ".end", ""])
 
-    def run(self, bench, vdd, temp, params):
+    def run(self, bench, vdd, temp, params, folder=None):
         """Run a bench in a folder of its own; return the folder and its printed figures."""
-        self.runs += 1
-        folder = os.path.join(self.folder, f"run{self.runs:02d}_{bench.split('.')[0]}")
+        if folder is None:
+            self.runs += 1
+            folder = os.path.join(self.folder, f"run{self.runs:02d}_{bench.split('.')[0]}")
         os.makedirs(folder, exist_ok=True)
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as deck:
@@ -137,15 +143,46 @@ def pick_code(corner):
     return min(candidates, key=lambda code: abs(candidates[code] - TARGET))
 
 
-def loop_frequency(corner, code, vdd, temp):
+def loop_frequency(corner, code, vdd, temp, folder=None):
     """Locked frequency of the whole loop from transistors, in hertz.
 
     The loop locks within 35 us at every corner, so the lock bench runs for
     LOOP_TIME and is read on its last three modulation cycles (36 VCO
     cycles).
     """
-    folder, _ = corner.run("lock.sp", vdd, temp, {"code": code, "tstop": LOOP_TIME})
-    return post.lock(folder)["f_mhz"] * 1e6
+    folder, _ = corner.run("lock.sp", vdd, temp, {"code": code, "tstop": LOOP_TIME}, folder)
+    return float(post.lock(folder)["f_mhz"]) * 1e6
+
+
+def shared_loop_frequency(corner, code, vdd, temp):
+    """Locked frequency of a loop run that other points may share, in hertz.
+
+    The run is named by its deck, with the cells' text in place of their
+    path and without comments, so only identical runs share it. Other
+    points wait on its lock while it runs. A failed run leaves no result,
+    and the next point to ask runs it again.
+    """
+    deck = corner.deck("lock.sp", vdd, temp, {"code": code, "tstop": LOOP_TIME})
+    with open(corner.netlist, "rb") as cells:
+        cells_hash = hashlib.sha256(cells.read()).hexdigest()
+    lines = [cells_hash if line == f".include {corner.netlist}" else line
+             for line in deck.splitlines()
+             if not line.startswith("*")]
+    key = hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
+    folder = os.path.join(os.path.dirname(corner.folder), f"shared_{key}")
+    os.makedirs(folder, exist_ok=True)
+
+    # One run, the rest wait
+    result = os.path.join(folder, "f_mhz")
+    with open(os.path.join(folder, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.exists(result):
+            frequency = loop_frequency(corner, code, vdd, temp, folder)
+            with open(result + ".part", "w") as out:
+                out.write(f"{frequency / 1e6:.12g}\n")
+            os.replace(result + ".part", result)
+        with open(result) as found:
+            return float(found.read()) * 1e6
 
 
 def main():
@@ -154,7 +191,7 @@ def main():
         code = pick_code(corner)
         predicted = equation(core_values(corner, code, corner.vdd, corner.temp))
         frequency = loop_frequency(corner, code, corner.vdd, corner.temp)
-        reference = loop_frequency(corner, code, REFERENCE_VDD, REFERENCE_TEMP)
+        reference = shared_loop_frequency(corner, code, REFERENCE_VDD, REFERENCE_TEMP)
     except (BenchError, OSError, waveform.WaveformError, measure.MeasureError) as error:
         print(f"trimmed: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 
+import numpy as np
 import pytest
 
 from taflo import trimmed
@@ -89,3 +90,68 @@ def test_failed_simulation_exits_nonzero(tmp_path, monkeypatch):
 def test_missing_environment_exits_nonzero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert trimmed.main() == 1
+
+
+class LoopCorner(trimmed.Corner):
+    """A corner whose loop runs are counted, not simulated."""
+
+    def __init__(self, folder, cells_text, header_text, fail=False):
+        os.makedirs(folder, exist_ok=True)
+        self.folder = str(folder)
+        self.netlist = os.path.join(self.folder, "cells.spice")
+        with open(self.netlist, "w") as cells:
+            cells.write(cells_text)
+        self.header = header_text
+        self.vdd, self.temp = 1.62, 0.0
+        self.root = ROOT
+        self.runs = 0
+        self.fail = fail
+        self.loops = []
+
+    def run(self, bench, vdd, temp, params, folder=None):
+        if self.fail:
+            raise trimmed.BenchError("ngspice failed")
+        self.loops.append((folder, vdd, temp))
+        return folder, {}
+
+
+@pytest.fixture
+def locked(monkeypatch):
+    # post.lock returns NumPy scalars
+    monkeypatch.setattr(trimmed.post, "lock", lambda folder: {"f_mhz": np.float64(4.0125)})
+
+
+HEADER = "* tt temp=0 vdd=1.62\n.option seed=1\n.temp 0\n.param vdd=1.62\n"
+
+
+def test_reference_run_shared_by_identical_points(tmp_path, locked):
+    first = LoopCorner(tmp_path / "tt_temp_0_vdd_1.62", "* cells\nR1 a b 1k\n", HEADER)
+    second = LoopCorner(tmp_path / "tt_temp_70_vdd_1.98", "* cells\nR1 a b 1k\n",
+                        HEADER.replace("temp=0 vdd=1.62", "temp=70 vdd=1.98"))
+    assert trimmed.shared_loop_frequency(first, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
+    assert trimmed.shared_loop_frequency(second, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
+    assert len(first.loops) == 1 and second.loops == []
+    assert first.loops[0][1:] == (1.8, 27.0)
+
+
+@pytest.mark.parametrize("cells, header, code", [
+    ("* cells\nR1 a b 2k\n", HEADER, 22),
+    ("* cells\nR1 a b 1k\n", HEADER.replace("seed=1", "seed=2"), 22),
+    ("* cells\nR1 a b 1k\n", HEADER, 23),
+])
+def test_reference_run_not_shared_by_other_dies(tmp_path, locked, cells, header, code):
+    first = LoopCorner(tmp_path / "first", "* cells\nR1 a b 1k\n", HEADER)
+    other = LoopCorner(tmp_path / "other", cells, header)
+    trimmed.shared_loop_frequency(first, 22, 1.8, 27.0)
+    trimmed.shared_loop_frequency(other, code, 1.8, 27.0)
+    assert len(first.loops) == 1 and len(other.loops) == 1
+    assert first.loops[0][0] != other.loops[0][0]
+
+
+def test_failed_reference_run_is_run_again(tmp_path, locked):
+    failing = LoopCorner(tmp_path / "first", "* cells\n", HEADER, fail=True)
+    with pytest.raises(trimmed.BenchError):
+        trimmed.shared_loop_frequency(failing, 22, 1.8, 27.0)
+    second = LoopCorner(tmp_path / "second", "* cells\n", HEADER)
+    assert trimmed.shared_loop_frequency(second, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
+    assert len(second.loops) == 1

@@ -116,7 +116,7 @@ the generic-poly strips, which Magic does not extract, and every bench of
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 8abbfb8 beside the project's shared files, with an empty HOME and
+commit abc412d beside the project's shared files, with an empty HOME and
 no other job on the machine, which ran `make test`. Every bench simulated
 the extracted core with the schematics of the other four blocks. No figure
 comes from a model. signoff labels its rows "on the schematic" because
@@ -129,26 +129,26 @@ rows, their limits and their figures at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f_trimmed | 3.88 to 4.12 MHz | 4.009 to 4.024 | 3.999 to 4.018 | 4.007 to 4.064 |
-| f_trimmed_mismatch | 3.88 to 4.12 MHz | 4.006 to 4.036 | not run | not run |
+| f_trimmed | 3.88 to 4.12 MHz | 4.018 to 4.028 | 3.9995 to 4.016 | 4.012 to 4.070 |
+| f_trimmed_mismatch | 3.88 to 4.12 MHz | 3.984 to 4.036 | not run | not run |
 | trim_search | 3.96 to 4.04 MHz | not built | not built | not built |
-| lock_time | ≤ 100 µs | 36.24 | 36.20 | 33.86 |
-| lock_from_full_hold | ≤ 100 µs | 35.37 | 36.27 | 32.59 |
-| step_overshoot | ≤ 25 % | code 30: 1.38, code 57: 1.09, code 2: no figure | code 2: 0.31, code 30: 0.82, code 57: 0.70 | code 2: 1.13, code 30: 3.03, code 57: 4.54 |
-| step_settle | ≤ 50 µs | code 30: 37.40, code 57: 21.19, code 2: no figure | code 2: 33.83, code 30: 16.36, code 57: 15.64 | code 2: 37.09, code 30: 40.80, code 57: 44.67 |
-| trim_reach | 0.5 to 62.5 | not run | 61.40 to 61.79 | 0.82 to 1.08 |
-| vref_charge | ≤ 1 fC | 1.90 | 2.01 | 1.78 |
+| lock_time | ≤ 100 µs | 36.22 | 36.89 | 33.86 |
+| lock_from_full_hold | ≤ 100 µs | 34.35 | 35.56 | 32.58 |
+| step_overshoot | ≤ 25 % | code 2: 0.09, code 30: 0.58, code 57: 0.27 | code 2: 0.19, code 30: 0.36, code 57: 0.34 | code 2: 0.26, code 30: 3.98, code 57: 0.99 |
+| step_settle | ≤ 50 µs | code 2: 29.21, code 30: 17.09, code 57: 20.47 | code 2: 34.17, code 30: 16.96, code 57: 15.36 | code 2: 35.23, code 30: 19.88, code 57: 27.53 |
+| trim_reach | 0.5 to 62.5 | not run | 61.41 to 61.80 | 0.94 to 1.20 |
+| vref_charge | ≤ 1 fC | 0.68 | 0.41 | 0.83 |
 | cascode_gain | ±0.05 % | 0.0012 | 0.0015 | 0.0010 |
-| power | ≤ 12 µW | 6.133 | not run | not run |
-| power_stretch | ≤ 6 µW (stretch) | 6.133, missed | not run | not run |
-| model_agreement | ≤ 0.5 % | 0.15 to 0.54 | 0.66 to 0.74 | 0.43 to 1.78 |
-| drift_stretch | ±1 % (stretch) | −0.49 to −0.12 | −0.47 to +0.003 | −0.68 to +0.74 |
-| trim_spread | ±0.99 % | −0.49 to −0.12 | −0.47 to +0.003 | −0.68 to +0.74 |
-| function_typical | 3.88 to 4.12 MHz | 4.028 | not run | not run |
+| power | ≤ 12 µW | 6.109 | not run | not run |
+| power_stretch | ≤ 6 µW (stretch) | 6.109, missed | not run | not run |
+| model_agreement | ≤ 0.5 % | 0.27 to 0.53 | 0.58 to 0.73 | 0.41 to 1.78 |
+| drift_stretch | ±1 % (stretch) | −0.32 to −0.08 | −0.51 to −0.09 | −0.72 to +0.72 |
+| trim_spread | ±0.99 % | −0.32 to −0.08 | −0.51 to −0.09 | −0.72 to +0.72 |
+| function_typical | 3.88 to 4.12 MHz | 4.026 | not run | not run |
 | amplifier_stability | ≥ 60° | 109.5 | 105.3 | 107.4 |
 | amplifier_balance | ±3 mV | −2.01 | −1.82 | −2.21 |
 | reference_startup | ≤ 50 µs | 10.51 | 7.25 | 13.01 |
-| ripple_stretch | ≤ 0.5 % (stretch) | 0.64, missed | 0.75, missed | 0.60, missed |
+| ripple_stretch | ≤ 0.5 % (stretch) | 0.63, missed | 0.69, missed | 0.59, missed |
 
 The trim codes picked by the design equation were 22 at tt, 62 at ss_cold
 and 1 at ff_hot, and `trim_reach` ran on five seeds at each end corner. The
@@ -160,34 +160,42 @@ fault caught, and `signoff/taflo.toml` ended in SIGNOFF OPEN, with
 
 ### 2.2 Rows not met
 
-Three binding rows are not met. The step bench gave no figure at tt and
-code 2, because the level before the step and the level after the return
-differ by 0.06 % of frequency against a band of 0.053 % (1 % of the step):
-after enable the loop still crept by about 0.01 % over the last 10 µs
-before the step. The step now comes at 75 µs, and a development run at tt
-and code 2 then met both rows (0.45 % and 31.8 µs, `doc/failures.rst`
-6.7), but the nine points have not been through CI together since. `model_agreement` reaches 1.78 % at ff_hot, 0 °C and
-1.62 V, because the design equation stands in for the fitted model. The
-project row `vref_charge` reads about 2 fC a period on the extracted core
-against 1 fC. `trim_search` and the five `logic_` rows have no bench yet.
-The stretch rows `power_stretch` and `ripple_stretch` are missed and gate
+One binding row is not met. `model_agreement` reaches 1.78 % at ff_hot,
+0 °C and 1.62 V, because the design equation stands in for the fitted
+model. `trim_search` and the five `logic_` rows have no bench yet. The
+stretch rows `power_stretch` and `ripple_stretch` are missed and gate
 nothing.
 
-Halving the op-amp's C_C made the loop at ff_hot twice as fast, which
-brought the step at ff_hot and code 2 within its rows and the trimmed
-frequency at ff_hot within 0.43 to 1.78 % of the design equation, where
-the run of commit 33d51fe read it up to 2.2 % below (`doc/failures.rst` 6.5).
+The step rows are met at all nine points (overshoot 0.09 to 3.98 %,
+settling 15.4 to 35.2 µs). The run at ss_cold and code 2, the slowest,
+took 40 minutes here, and in the clean-clone run of commit 67afe6e it had
+not finished after 60 minutes, so the step bench now has 90 minutes
+(`doc/failures.rst` 6.10).
+
+Three changes came before the run of commit 67afe6e, whose other rows
+read the same as this run's at their least and greatest values. The R_H
+bypass switches are 2.1 µm wide, so that they cancel their R_G partners
+in R_EFF at every code and every trim step stays under 1 % of the range
+centre (largest 0.997 %, `doc/corners.rst` 6.2). Bench `vref_charge`
+reads the charge against the same run with the rotation held, where it
+read a quiet current that carried the FEED pairs' ramp coupled into VREF
+(`doc/failures.rst` 7.4).
+The step bench runs at a charge tolerance of 0.1 fC, because at 1 fC
+its levels at ff_hot wandered by 0.1 % against a band of 0.038 %
+(`doc/failures.rst` 6.10).
 
 ### 2.3 CI time
 
-The run's `make test` took 3,259 s of wall time on 8 cores and 413
-CPU-minutes of user plus system time (24,701 s and 89 s, from
+The run's `make test` took 3,596 s of wall time on 8 cores and 408
+CPU-minutes of user plus system time (24,370 s and 83 s, from
 `/usr/bin/time`), over the budget of 150 CPU-minutes (open item
-`ci_time`). In development runs on this machine the loop cost about
-5.4 CPU-seconds per µs of simulated time at 1 fC, so the nine step runs
-(158 µs of loop each, 20 to 30 CPU-minutes) and the eighteen trimmed runs
-(two loop runs of 55 µs each) take most of it. Three attempts at the
-budget are recorded in `doc/failures.rst` (6.1, 6.5 and 6.6).
+`ci_time`). The loop costs about 5 CPU-seconds per µs of simulated time
+once locked on this machine, so the nine step runs (171 µs of loop each)
+and the trimmed bench's 24 loop runs of 55 µs take most of it. The
+attempts at the budget are recorded in `doc/failures.rst` (6.1, 6.5, 6.6,
+6.8, 6.9). The run of commit 67afe6e took 4,956 s and 556 CPU-minutes
+(33,248 s and 107 s), of which 60 minutes went to the step run at
+ss_cold and code 2 that did not finish.
 
 ## 3. Use
 
@@ -227,11 +235,21 @@ make targets, listed below.
 | `ripple` | the lock bench's ripple at ss_cold, the fastest loop, at its trim code 62, on five seeds |
 | `picture` | `doc/core_layout.png` from the drawn core |
 
-The ripple record at ss_cold and code 62 gave 0.97 to 1.20 % on five
-seeds and 1.11 % with no mismatch, against the stretch budget of 0.5 %
-(extracted core). The closed-loop record of
-the end corners under mismatch (`end_mismatch`) has not been made: its run
-at ss_cold passed the trimmed bench's 20 minutes on a shared machine.
+The records below come from development runs of commit 6787223 with the
+core extracted. The ripple record at ss_cold and code 62 gave 0.87 to
+1.21 % on five seeds and 1.01 % with no mismatch, against the stretch
+budget of 0.5 %. The closed-loop record of the end corners under
+mismatch (`end_mismatch`) ran the trimmed bench on five seeds at the
+corner's own supply and temperature, and its figures are listed below.
+
+| Point | Code | f, no mismatch (MHz) | f, five seeds (MHz) | Drift, five seeds (%) |
+|---|---|---|---|---|
+| ss_cold, 1.62 V, 0 °C | 62 (61 to 62 on the seeds) | 3.9995 | 3.9996 to 4.0288 | −0.71 to −0.20 |
+| ff_hot, 1.98 V, 70 °C | 1 | 4.0120 | 3.9978 to 4.0224 | −1.00 to −0.51 |
+
+Every seed lies within 0.8 % of 4.000 MHz. At ff_hot one seed drifts by
+−1.001 % from its own loop run at 1.8 V and 27 °C, just outside the
+±0.99 % of `trim_spread`, which CI judges without mismatch.
 
 ## 4. Open items
 
