@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Print the figures of a loop bench from the table its deck wrote.
 
-    python3 -m taflo.post lock|step|startup [FOLDER]
+    python3 -m taflo.post lock|step|startup|line [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as 'name = value';
 any missing or garbled input ends the run with a non-zero status.
@@ -24,6 +24,7 @@ LEVEL = 2           # step: modulation cycles in a level and its pattern
 LOCK_BAND = 0.01    # lock: share of the final frequency
 STEP_BAND = 0.01    # step: share of the step
 READY_BAND = 0.05   # start-up: share of the final reference level
+LINE_BAND = 0.01    # line: share of the frequency before the step
 RING = "v(x1.xoscillator.ring1)"
 RING_HYSTERESIS = 0.3   # volts either side of the middle of the ring's swing
 
@@ -179,7 +180,52 @@ def startup(folder):
     return {"ready_us": ready * 1e6, "vref_v": final}
 
 
-BENCHES = {"lock": lock, "step": step, "startup": startup}
+def line(folder):
+    """Peak frequency error and time back within 1 % after a supply step and its return.
+
+    Both are read on running modulation-cycle means of the first ring node
+    against the level before the step, the worse of the step and the
+    return. The level at the stepped supply differs from it by the loop's
+    small supply sensitivity, which the 1 % band absorbs.
+    """
+    table = waveform.read(os.path.join(folder, "line.dat"), [RING, "v(supply)"])
+    time = table["time"]
+    edges = clock_edges(table, RING, RING_HYSTERESIS)
+
+    # Step times from the supply
+    supply = table["v(supply)"]
+    middle = (supply.max() + supply.min()) / 2
+    rising = supply[-1] < middle
+    first = measure.first_crossing(time, supply, middle, "rise" if rising else "fall")
+    second = measure.first_crossing(time, supply, middle, "fall" if rising else "rise")
+    if not first < second:
+        raise measure.MeasureError("the return comes before the step")
+
+    # Level before the step
+    starts, ends, _ = measure.window_frequency(edges, CYCLES)
+    _, before = settled_level(starts, ends, starts[0], first, "before the step")
+
+    # Error and settling after each step
+    stamps, spans, means = modulation_means(edges)
+    errors, settles = [], []
+    for origin, until in ((first, second), (second, np.inf)):
+        inside = (spans > origin) & (spans <= until)
+        if not inside.any():
+            raise measure.MeasureError("no modulation cycle after a step")
+        errors.append(np.abs(means[inside] / before - 1).max() * 100)
+        settles.append(measure.settle_time(stamps[inside], spans[inside], means[inside],
+                                           before, LINE_BAND * before, origin))
+
+    return {
+        "error_pct": max(errors),
+        "settle_us": max(settles) * 1e6,
+        "error_step_pct": errors[0],
+        "error_return_pct": errors[1],
+        "f_before_mhz": before / 1e6,
+    }
+
+
+BENCHES = {"lock": lock, "step": step, "startup": startup, "line": line}
 
 
 def main(argv):
