@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG    := signoff/taflo.toml
 CORNER    ?= tt
 
-BENCHES := lock step amplifier chopper startup trimmed reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference
+BENCHES := lock step amplifier chopper startup trimmed reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference logic
 
 .PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple $(BENCHES)
 
