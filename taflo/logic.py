@@ -73,7 +73,9 @@ MISMATCH = dict(r_h=0.003, r_g=0.003, m_ratio=0.0003, c_pf=0.002, offset_mv=0.01
 RESULT = re.compile(
     r"^die (\d+) code (\d+) model (\d+) (\d+) f_mhz ([0-9.]+) beyond ([01]) "
     r"periods ([0-9.]+) (pass|fail)$")
-FIGURE = re.compile(r"^(\w+) = (\d+)$")
+FIGURE = re.compile(r"^(\w+) = ([0-9]+(?:\.[0-9]+)?)$")
+TIMING = ("settle_periods_least", "settle_periods_most", "window_periods_least",
+          "window_periods_most")
 
 
 class BenchError(RuntimeError):
@@ -233,7 +235,7 @@ def judge(dies, lines):
                 raise BenchError(f"die {index} reported twice")
             results[index] = result
         elif figure:
-            figures[figure.group(1)] = int(figure.group(2))
+            figures[figure.group(1)] = float(figure.group(2))
         elif line.startswith("failure:"):
             notes.append(line)
         elif line.startswith(("note:", "bench:")):
@@ -243,7 +245,7 @@ def judge(dies, lines):
 
     if figures.get("end") != 1:
         raise BenchError("the bench did not reach its end")
-    for name in ("bench_failures", "unknown_outputs", "unknown_before_reset"):
+    for name in ("bench_failures", "unknown_outputs", "unknown_before_reset", *TIMING):
         if name not in figures:
             raise BenchError(f"the bench printed no {name}")
     if figures["unknown_before_reset"] == 0:
@@ -266,9 +268,10 @@ def judge(dies, lines):
         if problems or result.group(8) == "fail":
             failed.add(die.index)
         periods.append(float(result.group(7)))
-    failures = len(failed) + (figures["bench_failures"] - sum(
+    failures = len(failed) + (int(figures["bench_failures"]) - sum(
         1 for die in dies if results[die.index].group(8) == "fail"))
-    return failures, figures["unknown_outputs"], periods, notes
+    timing = {name: figures[name] for name in TIMING}
+    return failures, int(figures["unknown_outputs"]), periods, timing, notes
 
 
 def main(arguments):
@@ -281,7 +284,7 @@ def main(arguments):
         dies = make_dies()
         write_dies(dies, folder)
         lines = simulate(folder)
-        failures, unknown, periods, notes = judge(dies, lines)
+        failures, unknown, periods, timing, notes = judge(dies, lines)
     except (BenchError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -294,6 +297,8 @@ def main(arguments):
     print(f"dies_beyond = {beyond}")
     print(f"search_periods_min = {min(periods):.2f}")
     print(f"search_periods_max = {max(periods):.2f}")
+    for name, value in timing.items():
+        print(f"{name} = {value:.3f}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     return 0

@@ -20,7 +20,9 @@ def line(die, code=None, verdict="pass"):
 
 def closing(failures=0, unknown=0, before=5):
     return [f"bench_failures = {failures}", f"unknown_outputs = {unknown}",
-            f"unknown_before_reset = {before}", "end = 1"]
+            f"unknown_before_reset = {before}", "settle_periods_least = 1.990",
+            "settle_periods_most = 3.100", "window_periods_least = 3.9990",
+            "window_periods_most = 4.0010", "end = 1"]
 
 
 # Dies
@@ -50,7 +52,7 @@ def test_ring_top_stays_within_the_counter():
 # Results
 def test_clean_run_has_no_failures(dies):
     lines = [line(die) for die in dies] + closing()
-    failures, unknown, periods, notes = logic.judge(dies, lines)
+    failures, unknown, periods, _, notes = logic.judge(dies, lines)
     assert (failures, unknown, notes) == (0, 0, [])
     assert len(periods) == len(dies)
 
@@ -59,7 +61,7 @@ def test_wrong_code_is_a_failure_even_where_the_bench_passes(dies):
     die = next(die for die in dies if not die.beyond)
     lines = [line(other) for other in dies if other is not die]
     lines += [line(die, code=(die.codes[0] + 5) % model.CODES)] + closing()
-    failures, _, _, notes = logic.judge(dies, lines)
+    failures, _, _, _, notes = logic.judge(dies, lines)
     assert failures == 1 and notes
 
 

@@ -24,6 +24,9 @@ module search_bench;
     localparam real TIMEOUT_PERIODS     = 60.0;
     localparam real HOLD_PERIODS        = 4.0;
     localparam real PIN_PERIODS         = 8.0;
+    localparam real SETTLE_PERIODS      = 2.0;
+    localparam real WINDOW_PERIODS      = 4.0;
+    localparam real EDGE_CYCLES         = 3.0;     // clock cycles of latency and sampling
     localparam int  CODES               = 64;
     localparam int  PIN_DIE             = 1;       // code-pin mode before the search
     localparam int  RESET_DIE           = 2;       // reset again in the middle of the search
@@ -47,6 +50,13 @@ module search_bench;
     int         bench_failures;
     int         pin_errors;
     int         gated_edges;
+    int         timing_errors;
+    real        started_at;
+    real        window_opened_at;
+    real        settle_least     = 1.0e9;
+    real        settle_most;
+    real        window_least     = 1.0e9;
+    real        window_most;
 
     taflo_search dut (
         .clock       (clock),
@@ -104,6 +114,41 @@ module search_bench;
     always @(posedge dut.gated_clock)
         gated_edges++;
 
+    // Settle wait from each trial's start, and window length, in reference periods
+    // Each may differ from its length by the synchroniser's latency and sampling.
+    function automatic bit off_length(input real periods, input real length);
+        real allowance;
+        allowance = EDGE_CYCLES * 1.0e9 / vco_hz() / REFERENCE_PERIOD_NS;
+        return periods < length - allowance || periods > length + allowance;
+    endfunction
+
+    always @(posedge dut.start)
+        started_at = $realtime;
+
+    // COUNT is the window's only state with bit 1 set
+    always @(posedge dut.window.state[1]) begin
+        real settle;
+        window_opened_at = $realtime;
+        settle = (window_opened_at - started_at) / REFERENCE_PERIOD_NS;
+        settle_least = (settle < settle_least) ? settle : settle_least;
+        settle_most  = (settle > settle_most) ? settle : settle_most;
+        if (off_length(settle, SETTLE_PERIODS)) begin
+            timing_errors++;
+            $display("note: settle wait of %0.3f reference periods at %0.3f ns", settle, $realtime);
+        end
+    end
+
+    always @(posedge dut.window.ready) begin
+        real window;
+        window = ($realtime - window_opened_at) / REFERENCE_PERIOD_NS;
+        window_least = (window < window_least) ? window : window_least;
+        window_most  = (window > window_most) ? window : window_most;
+        if (off_length(window, WINDOW_PERIODS)) begin
+            timing_errors++;
+            $display("note: window of %0.3f reference periods at %0.3f ns", window, $realtime);
+        end
+    end
+
     // ------------------------------------------------------------------------
     // One die
     // ------------------------------------------------------------------------
@@ -146,6 +191,7 @@ module search_bench;
             end
         end
         errors = 0;
+        timing_errors = 0;
 
         // Reset, released at the die's reference phase
         reset_n     = 1'b0;
@@ -211,6 +257,13 @@ module search_bench;
             end
         end
 
+        // Settle wait and window
+        if (timing_errors != 0) begin
+            fail($sformatf("die %0d: %0d settle waits or windows off their length", index,
+                           timing_errors));
+            errors++;
+        end
+
         // Code against the model, and its frequency
         found_hz = (found < CODES) ? frequencies[found] : 0.0;
         if (found != model_low && found != model_high) begin
@@ -271,6 +324,10 @@ module search_bench;
 
         $display("bench_failures = %0d", bench_failures);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("settle_periods_least = %0.3f", settle_least);
+        $display("settle_periods_most = %0.3f", settle_most);
+        $display("window_periods_least = %0.4f", window_least);
+        $display("window_periods_most = %0.4f", window_most);
         $display("unknown_before_reset = %0d", unknown_before_reset);
         $display("end = 1");
         $finish(0);
