@@ -7,7 +7,10 @@
 // and a line of its 64 loop frequencies in hertz, code 0 first.
 // A stand-in loop moves the VCO to the table's frequency at the present code
 // LOCK_NS after the code changes. Each die is reset and released at its own
-// phase of the 32.768 kHz reference. The bench prints one line a die and the
+// phase of the 32.768 kHz reference. Beside the code and its frequency the
+// bench checks each settle wait and count window, the held code and stopped
+// clock after done, and the code-pin mode (die PIN_DIE) and a reset in the
+// middle of the search (die RESET_DIE). It prints one line a die and the
 // counts of failures and of output samples that were X or Z after reset.
 
 `timescale 1ns / 1fs
