@@ -6,7 +6,7 @@ Taflo supply step of 100 mV in 1 us after lock
 .include $ROOT/benches/code_drive.spice
 
 * Code, step time, return time, end time
-.param code=22 tstep=40u treturn=62u tstop=84u
+.param code=22 tstep=42u treturn=67u tstop=92u
 .csparam tstop={tstop}
 
 * Step toward the middle of the supply range, so both supplies stay in it
@@ -28,11 +28,9 @@ xcode code5 code4 code3 code2 code1 code0 supply code_drive first={code} second=
 x1 vdd 0 en code5 code4 code3 code2 code1 code0 out taflo
 cload out 0 20f
 
-* Gear at 10 fC with time steps of at most 10 ns
-* The figures are errors of whole percent against a 1 % band, read
-* against the level of the same run, so the lock bench's 1 fC and 3 ns
-* would cost twice the CPU time for nothing this bench reads.
-.option method=gear chgtol=1e-14 klu
+* Gear at 1 fC and 3 ns, as the lock bench
+* At 10 fC and 10 ns the loop had not locked by 40 us and wandered by 2 %.
+.option method=gear chgtol=1e-15 klu
 
 .control
 set num_threads=1
@@ -40,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(supply) v(x1.xoscillator.ring1)
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 3n
 wrdata line.dat v(supply) v(x1.xoscillator.ring1)
 .endc
 .end
