@@ -18,6 +18,11 @@ all: test
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# Search logic through the stock OpenROAD flow, no corners
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
 # Drawn core
 layout:
 	mkdir -p build/gds
