@@ -23,6 +23,12 @@ $(BENCHES):
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow
 
+# Routed search logic picture, from a flow run of its own
+.PHONY: flow_picture
+flow_picture:
+	$(PYTHON) -m taflo.flow build/flow
+	$(PYTHON_EXE) tools/flow_picture.py build/flow/results/sky130hd/taflo_search/base/6_final.gds doc/search_layout.png
+
 # Drawn core
 layout:
 	mkdir -p build/gds

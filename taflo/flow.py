@@ -6,7 +6,8 @@
     python3 -m taflo.flow [WORK]
 
 WORK defaults to $SIGNOFF_DIR/flow and holds every file that the flow
-writes. The figures are read from the flow's own reports. A missing report,
+writes. The flow routes the block and runs its KLayout DRC on the GDS, and
+the figures are read from its own reports. A missing report,
 a line that does not parse or a flow that stops ends the run with a
 non-zero status and prints no figure.
 """
@@ -15,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
@@ -87,6 +89,18 @@ def drc_violations(text):
     return count
 
 
+def gds_drc_violations(text):
+    """Items in KLayout's DRC report database of the final GDS."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"GDS DRC report: {error}") from error
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise FlowError("GDS DRC report: no item list")
+    return len(items.findall("item"))
+
+
 def antenna_violations(text):
     """Pin and net antenna violations of the last check in a routing log."""
     pins = ANTENNA_PIN.findall(text)
@@ -141,7 +155,7 @@ def run_flow(work):
     # Yosys's abc hangs with a long TMPDIR and no TERM
     environment = dict(os.environ, TMPDIR="/tmp", WORK_HOME=work)
     command = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
+               f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}", "all", "drc"]
     log = os.path.join(work, "make.log")
     with open(log, "w", encoding="utf-8") as output:
         status = subprocess.run(command, cwd=work, env=environment, stdout=output,
@@ -158,6 +172,7 @@ def figures(work):
 
     slack = corner_slack(read(os.path.join(reports, "6_corner_slack.rpt")))
     drc = drc_violations(read(os.path.join(reports, "5_route_drc.rpt")))
+    gds_drc = gds_drc_violations(read(os.path.join(reports, "6_drc.lyrdb")))
     antenna_pins, antenna_nets = antenna_violations(read(os.path.join(logs, "5_2_route.log")))
     final = read(os.path.join(logs, "6_report.log"))
     area, utilisation = design_area(final)
@@ -165,8 +180,9 @@ def figures(work):
     return {
         "setup_slack_ns": slack[(SETUP_CORNER, "setup")],
         "hold_slack_ns": slack[(HOLD_CORNER, "hold")],
-        "route_violations": drc + antenna_pins,
+        "route_violations": drc + gds_drc + antenna_pins,
         "drc_violations": drc,
+        "gds_drc_violations": gds_drc,
         "antenna_violations": antenna_pins,
         "antenna_nets": antenna_nets,
         "cells": cell_count(final),

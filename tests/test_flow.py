@@ -12,6 +12,7 @@ from taflo import flow
 CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "flow")
 SLACK = os.path.join("reports", flow.DESIGN, "6_corner_slack.rpt")
 DRC = os.path.join("reports", flow.DESIGN, "5_route_drc.rpt")
+GDS_DRC = os.path.join("reports", flow.DESIGN, "6_drc.lyrdb")
 ROUTE_LOG = os.path.join("logs", flow.DESIGN, "5_2_route.log")
 FINAL_LOG = os.path.join("logs", flow.DESIGN, "6_report.log")
 
@@ -33,8 +34,9 @@ def test_figures_known_answers(work):
     assert values["setup_slack_ns"] == pytest.approx(37.125)
     assert values["hold_slack_ns"] == pytest.approx(0.075)
     assert values["drc_violations"] == 2
+    assert values["gds_drc_violations"] == 2
     assert values["antenna_violations"] == 1
-    assert values["route_violations"] == 3
+    assert values["route_violations"] == 5
     assert values["cells"] == 394
     assert values["area_um2"] == pytest.approx(3856.2)
 
@@ -67,7 +69,12 @@ def test_last_antenna_check_counts():
 
 # Missing and garbled reports
 
-@pytest.mark.parametrize("name", [SLACK, DRC, ROUTE_LOG, FINAL_LOG])
+def test_clean_gds_drc_report_is_zero():
+    text = "<report-database><categories/><cells/><items>\n </items></report-database>"
+    assert flow.gds_drc_violations(text) == 0
+
+
+@pytest.mark.parametrize("name", [SLACK, DRC, GDS_DRC, ROUTE_LOG, FINAL_LOG])
 def test_missing_report_fails(work, name):
     os.remove(work / name)
     with pytest.raises(flow.FlowError):
@@ -94,6 +101,17 @@ def test_garbled_slack_fails(work, text):
 ])
 def test_garbled_drc_fails(work, text):
     rewrite(work, DRC, text)
+    with pytest.raises(flow.FlowError):
+        flow.figures(str(work))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "<report-database><categories/><cells/></report-database>",
+    "<report-database><items><item></items></report-database>",
+])
+def test_garbled_gds_drc_fails(work, text):
+    rewrite(work, GDS_DRC, text)
     with pytest.raises(flow.FlowError):
         flow.figures(str(work))
 
