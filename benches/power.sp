@@ -3,7 +3,9 @@ Taflo supply current of each block after lock
 * power.sp  Supply power of each block after lock
 * ----------------------------------------------------------------------------
 * The five blocks are wired as in cells/taflo.spice, with its wire loads,
-* but each draws its supply through its own 0 V source.
+* but each draws its supply through its own 1 Ohm sense resistor. Sense
+* with resistors, not 0 V sources: five 0 V sources in the supply made a
+* 4 us run take over ten times as long.
 .include $ROOT/benches/code_drive.spice
 
 * Nominal code, end time
@@ -11,13 +13,13 @@ Taflo supply current of each block after lock
 .csparam tstop={tstop}
 .csparam supply={vdd}
 
-* Supply and one sense source a block
+* Supply and one sense resistor a block
 vvdd vdd 0 {vdd}
-vreference vdd vdd_reference 0
-vcore vdd vdd_core 0
-vamplifier vdd vdd_amplifier 0
-voscillator vdd vdd_oscillator 0
-vdivider vdd vdd_divider 0
+rreference vdd vdd_reference 1
+rcore vdd vdd_core 1
+ramplifier vdd vdd_amplifier 1
+roscillator vdd vdd_oscillator 1
+rdivider vdd vdd_divider 1
 
 * Enable with a 2 ns edge through 10 kOhm
 ven enable_drive 0 pwl(0 0 2u 0 {2u+2n} {vdd})
@@ -67,14 +69,14 @@ cwire_select_feed3 select_feed3 0 8f
 .control
 set num_threads=1
 option numdgt=10
-save v(out) i(vreference) i(vcore) i(vamplifier) i(voscillator) i(vdivider) i(vvdd)
+save v(out) @rreference[i] @rcore[i] @ramplifier[i] @roscillator[i] @rdivider[i] i(vvdd)
 tran 1n $&tstop 0 3n
 let start = tstop - 12u
-meas tran i_reference avg i(vreference) from=$&start to=$&tstop
-meas tran i_core avg i(vcore) from=$&start to=$&tstop
-meas tran i_amplifier avg i(vamplifier) from=$&start to=$&tstop
-meas tran i_oscillator avg i(voscillator) from=$&start to=$&tstop
-meas tran i_divider avg i(vdivider) from=$&start to=$&tstop
+meas tran i_reference avg @rreference[i] from=$&start to=$&tstop
+meas tran i_core avg @rcore[i] from=$&start to=$&tstop
+meas tran i_amplifier avg @ramplifier[i] from=$&start to=$&tstop
+meas tran i_oscillator avg @roscillator[i] from=$&start to=$&tstop
+meas tran i_divider avg @rdivider[i] from=$&start to=$&tstop
 meas tran i_total avg i(vvdd) from=$&start to=$&tstop
 let p_reference_uw = i_reference * supply * 1e6
 let p_core_uw = i_core * supply * 1e6

@@ -487,3 +487,72 @@ and with pair 1 held on VREF through 1 Ω, and takes T times the difference
 of the two mean currents over one rotation cycle. At tt the charge is 0.35
 to 0.68 fC (development run of the extracted core), and a window of two
 rotation cycles gave the same to 0.03 fC.
+
+8. Search logic and its flow
+============================
+
+8.1 Unknown read on a concatenation
+-----------------------------------
+
+In Icarus, ``$isunknown({code, done})`` read true twice in one time step as
+code_select fell, while each output alone read known in the same block.
+The reset test counted two false unknown samples. It now tests each output
+alone.
+
+8.2 Code-pin check sampled too early
+------------------------------------
+
+The logic bench checked the code-pin mode in the same time step as
+code_select rose, before done had followed, which gave one false failure.
+The check now waits 1 ns after each change of code_select.
+
+8.3 Settle wait timed from the wrong event
+------------------------------------------
+
+The logic bench timed the settle wait from the last change of the code,
+which read 8 periods wherever the neighbour recount kept the same code.
+It is now timed from each trial's start pulse.
+
+8.4 Window tolerance at 2 MHz
+-----------------------------
+
+A fixed tolerance of ±0.01 reference periods on the count window failed
+on the synchroniser's sampling at 2 MHz, where one clock cycle is 0.016
+periods. The tolerance is now three clock cycles at the present
+frequency.
+
+8.5 Unparsed closing line of vvp
+--------------------------------
+
+vvp's "$finish called at" line was not parsed and the logic bench failed,
+as it should on an unparsed line. The bench ends with ``$finish(0)``.
+
+8.6 Ring frequency taken from the wrong corner
+----------------------------------------------
+
+The ring's highest frequency is not at ff_hot (7.59 MHz) but at ss_cold
+(11.05 MHz, and 11.97 MHz at 1.98 V, a crossed point), schematic runs of
+the oscillator bench. Timing the logic at ff_hot's figure would have left
+it under-constrained. The SDC times the clock at 20 MHz, above every
+corner.
+
+8.7 Slowest Liberty view
+------------------------
+
+The first pick for the slow corner was ss_100C_1v60, but at 1.60 V the
+kit's cells are slower cold (inv_2 0.034 ns against 0.027 ns at the first
+table point, dfrtp_1 0.594 ns against 0.572 ns). The slow corner is
+ss_n40C_1v60.
+
+9. Line transient
+=================
+
+9.1 Loose tolerances in the line bench
+--------------------------------------
+
+To halve its cost, the line bench was run at 10 fC with time steps of at
+most 10 ns in place of the lock bench's 1 fC and 3 ns. At tt the loop then
+read 4.10 to 4.25 MHz at 30 to 40 µs, where it reads 4.04 MHz locked at
+the lock bench's tolerances, and it wandered by 2 % after the return, so
+the bench found no settling. The line bench runs at the lock bench's
+tolerances and costs about 27 CPU-minutes at tt.
