@@ -556,3 +556,12 @@ read 4.10 to 4.25 MHz at 30 to 40 µs, where it reads 4.04 MHz locked at
 the lock bench's tolerances, and it wandered by 2 % after the return, so
 the bench found no settling. The line bench runs at the lock bench's
 tolerances and costs about 27 CPU-minutes at tt.
+
+9.2 Zero-volt sense sources in the supply
+-----------------------------------------
+
+The record of power by block first sensed each block's supply current
+with a 0 V source between VDD and the block. A 4 µs run then took over
+fourteen CPU-minutes where the same deck with 1 Ω sense resistors took
+40 s, and the 60 µs run passed signoff's 30 minutes. The deck senses with
+1 Ω resistors and reads their currents.

@@ -1,0 +1,203 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  Taflo 4.000 MHz clock macro, datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================
+Taflo 4.000 MHz on-chip clock, SKY130
+=====================================
+
+1. Description
+==============
+
+Taflo is a 4.000 MHz clock macro for SKY130 that draws about 6 µW from a
+1.62 to 1.98 V supply. A one-time search at power-up trims it against a
+32.768 kHz reference to within ±3 % of 4.000 MHz over supply and 0 to
+70 °C. The macro is a frequency-locked loop. A weak-inversion
+beta-multiplier reference feeds two cascode mirror branches. One branch
+drops I_R across a trimmed high-poly string R_H to make VREF. The other
+charges a capacitor C for n = 4 VCO cycles in a switched-capacitor
+converter, which shares its charge with a hold capacitor C_H over a
+generic-poly string R_G. A chopped two-stage Miller op-amp integrates the
+difference between the held voltage and VREF and drives a current-starved
+five-stage ring oscillator. At lock the reference current cancels and
+
+    f = n·M / (2·C·(R_H − M·R_G − V_OS/I_R))
+
+with the mirror ratio M = 2 and the op-amp's residual offset V_OS. R_G
+sits under both capacitors and cancels the temperature coefficient of R_H
+in R_EFF = R_H − M·R_G. The six mirror units rotate in three pairs and
+the op-amp is chopped every VCO cycle, so neither mismatch sets the
+frequency. One 6-bit code trims R_H and R_G together, and a higher code
+gives a lower frequency.
+
+1.1 Block diagram
+-----------------
+
+The macro connects five transistor blocks. The search logic is a separate
+synthesised block that drives the code pins.
+
+::
+
+         EN                                   CODE5..CODE0 <---- search logic
+         |                                          |             (taflo_search)
+   +-----v------+   PBIAS, PCASC    +---------------v---------------+
+   | reference  |------------------>| core (drawn)                  |
+   +-----+------+                   |  pair on VREF  -> I_R*R_H     |---+ VREF
+         |                          |  pairs on FEED -> C, C_H, R_G |-+ | VFVC
+         | NBIAS                    +---------------^---------------+ | |
+         |                          converter phases, pair selection | |
+         |                          +---------------+---------------+ | |
+         |                          | divider                       | | |
+         |                          +---+-----------^---------------+ | |
+         |               CHOP, CHOP_B   |           | CLK, CLK_B      | |
+         |      +------------+<---------+   +-------+-------+         | |
+         +----->| amplifier  |------------->| oscillator    |--> OUT  | |
+                +--^------^--+   CTRL       +---------------+         | |
+                INN|   INP|                                           | |
+                   |      +-------------------------------------------+ |
+                   +----------------------------------------------------+
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
+====== ========= ===========================================================
+Pin    Direction Function
+====== ========= ===========================================================
+VDD    supply    1.62 to 1.98 V
+VSS    supply    ground
+EN     in        enable, active high, from a CMOS driver
+CODE5  in        trim code, MSB
+CODE4  in        trim code
+CODE3  in        trim code
+CODE2  in        trim code
+CODE1  in        trim code
+CODE0  in        trim code, LSB
+OUT    out       4.000 MHz clock, rated for a 20 fF load
+====== ========= ===========================================================
+
+The search logic ``taflo_search`` (``rtl/``) has the ports below. It runs
+on the macro's own clock.
+
+=========== ========= ===== =====================================================
+Port        Direction Width Function
+=========== ========= ===== =====================================================
+clock       in        1     VCO clock from OUT, 4 MHz nominal, up to about 12 MHz
+reference   in        1     32.768 kHz reference, asynchronous to clock
+reset_n     in        1     asynchronous reset, active low, release synchronised
+code_select in        1     high drives code from code_pins in place of the search
+code_pins   in        6     code in code-pin mode
+code        out       6     trim code to CODE5..CODE0, 32 during reset
+done        out       1     search finished and code held
+=========== ========= ===== =====================================================
+
+3. Operation
+============
+
+3.1 Power-up search
+-------------------
+
+After reset the search sets the code to 32 and measures the frequency at
+each trial code. It waits two reference periods for the loop to settle,
+then counts VCO cycles over four reference periods (488.28 cycles at
+4.000 MHz). A bit is kept where 32 times the count is at least 15625, so
+the comparison with 4.000 MHz is exact in integers. After the six bits,
+the code and the code plus one are counted again and the nearer is kept,
+so the error of the search is half a trim step plus one count. At code 63
+the search stops without the neighbour counts. Once done it holds the code
+and gates its own clock. The reference passes a two-flop synchroniser.
+The timing is given below in reference periods of 30.52 µs.
+
+============================================== ================= =================
+Step                                           Reference periods Time
+============================================== ================= =================
+settle wait at each trial code                 2                 61.04 µs
+count window                                   4                 122.07 µs
+one trial                                      6                 183.1 µs
+first reference edge after reset release       0 to 1            0 to 30.5 µs
+whole search, 6 binary and 2 neighbour trials  48 to 49          1.465 to 1.495 ms
+search ending at code 63                       36 to 37          1.099 to 1.129 ms
+============================================== ================= =================
+
+3.2 Code-pin mode
+-----------------
+
+With code_select high, code follows code_pins, done stays low and the
+search waits at its start. When code_select falls, the search starts from
+its first trial code. Raising code_select after done switches the code to
+code_pins and lowers done at once. Lowering it again restores the held
+code and done, because the gated clock no longer samples code_select.
+
+4. Electrical characteristics
+=============================
+
+@CHARACTERISTICS@
+
+5. Curves
+=========
+
+@CURVES@
+
+6. Power by block
+=================
+
+The supply power of each block after lock is listed below. It comes from
+the record ``power`` (``runs/records.toml``, ``benches/power.sp``), which
+wires the five blocks as the macro does, each through its own 1 Ω sense
+resistor, and takes the means over the last 12 µs of a 60 µs run from EN
+at tt, 1.8 V, 27 °C and code 22 (development run with the core extracted
+and the other blocks as schematics).
+
+========== ============ ========
+Block      Power (µW)   Share
+========== ============ ========
+reference  0.568        9 %
+core       1.080        18 %
+amplifier  0.479        8 %
+oscillator 2.518        41 %
+divider    1.464        24 %
+total      6.109        100 %
+========== ============ ========
+
+The oscillator's share includes the 20 fF load on OUT.
+
+7. Line transient
+=================
+
+@LINE@
+
+8. Period jitter
+================
+
+The period jitter below is an estimate from ``.noise``, because ngspice
+has no periodic noise analysis and its devices are silent in transient.
+The record ``noise`` (``runs/records.toml``, ``benches/noise.sp``) runs
+``.noise`` on the oscillator's current bias at its DC point, with CTRL
+held at the level for 4.000 MHz, and refers the noise at the starving
+mirror's gate to CTRL. Times the ring's gain K_V it is a frequency noise,
+which the deck weights by the mean over one period and integrates above
+the loop's corner. The loop follows its reference below that corner and
+takes out slower noise. The estimate leaves out the ring devices' own
+noise within a period and the amplifier's noise on CTRL. The figures are
+listed below (development run of the schematic at tt).
+
+================================================ ============
+Figure                                           Estimate
+================================================ ============
+CTRL-referred noise above 50 kHz                 1.18 mV rms
+ring gain K_V, oscillator bench                  7.59 MHz/V
+period jitter above a 50 kHz loop corner         249 ps rms
+period jitter with no loop suppression           291 ps rms
+period jitter against the 250 ns period          0.10 %
+================================================ ============
+
+9. Layout
+=========
+
+@LAYOUT@
+
+10. Open items
+==============
+
+@OPEN@
