@@ -3,7 +3,23 @@
 # ----------------------------------------------------------------------------
 """Design equation with fitted parameters, and the start-up search on it.
 
-The loop locks where the converter's mean output equals VREF, so
+    python3 -m taflo.model
+
+The loop locks where the converter's mean output equals VREF less the
+op-amp's input offset. With the charge q that the pair rotation takes from
+VREF each converter period T_C = n/f, and the converter's charge error e
+(the charge on C at the end of the window against I_F*T/2),
+
+    V_REF = R_H*(I_R - q/T_C)
+    V_FVC = M*I_R*R_G + (1 + e)*M*I_R*(n/(2*f))/C
+    V_FVC = V_REF - V_OS
+
+so, with R_D = R_H - M*R_G - V_OS/I_R and A = n*M*(1 + e)/(2*C),
+
+    A/f = R_D - (q*R_H/(n*I_R))*f
+
+whose root near A/R_D is the locked frequency. With q = 0 and e = 0 it is
+the design equation
 
     f = n*M / (2*C*(R_H - M*R_G - V_OS/I_R))
 
@@ -12,15 +28,23 @@ converter capacitor, R_H and R_G the two trimmed strings (each linear in
 the code), V_OS the op-amp's input offset and I_R the reference branch
 current.
 
-The search counts VCO cycles over four reference periods and compares
-32 times the count with 15625, which is 32 times the 488.28125 cycles
-that 4.000 MHz gives in that window, so the comparison is exact in
-integers.
+Each parameter is fitted at one corner to block runs on a small grid of
+supply and temperature at codes 0 and 63 (Fit), and the search runs on
+the fitted model at 1.8 V and 27 C. The search counts VCO cycles over
+four reference periods and compares 32 times the count with 15625, which
+is 32 times the 488.28125 cycles that 4.000 MHz gives in that window, so
+the comparison is exact in integers.
 """
 
+import json
 import math
+import os
+import sys
+
+import numpy as np
 
 from taflo import post
+from taflo.corner import BenchError, Corner
 
 CYCLES = post.CYCLES            # VCO cycles per converter period
 CODES = 64
@@ -30,6 +54,12 @@ COUNT_PERIODS = 4
 SETTLE_PERIODS = 2
 TARGET_SCALED = 15625           # 32 * TARGET_HZ * COUNT_PERIODS / REFERENCE_HZ
 COUNT_SCALE = 32
+
+REFERENCE_VDD = 1.8
+REFERENCE_TEMP = 27.0
+
+# Parameters beyond the design equation, and the values that leave it as it is
+DEFAULTS = {"vref_charge_fc": 0.0, "charge_error_pct": 0.0}
 
 
 # ----------------------------------------------------------------------------
@@ -46,13 +76,131 @@ def strings(parameters, code):
 
 def equation(parameters, code):
     """Locked frequency in hertz at a code."""
-    r_h, r_g = strings(parameters, code)
-    ratio = parameters["m_ratio"]
-    offset = parameters["offset_mv"] * 1e-3 / (parameters["i_r_na"] * 1e-9)
-    effective = r_h - ratio * r_g - offset
+    values = dict(DEFAULTS, **parameters)
+    r_h, r_g = strings(values, code)
+    ratio = values["m_ratio"]
+    current = values["i_r_na"] * 1e-9
+    effective = r_h - ratio * r_g - values["offset_mv"] * 1e-3 / current
     if effective <= 0:
         raise ValueError("R_EFF is not positive")
-    return CYCLES * ratio / (2 * parameters["c_pf"] * 1e-12 * effective)
+    gain = CYCLES * ratio * (1 + values["charge_error_pct"] / 100) / (2 * values["c_pf"] * 1e-12)
+
+    # Root of (q*R_H/(n*I_R))*f^2 - R_D*f + A = 0 near A/R_D
+    loss = values["vref_charge_fc"] * 1e-15 * r_h / (CYCLES * current)
+    discriminant = effective ** 2 - 4 * gain * loss
+    if discriminant < 0:
+        raise ValueError("the VREF charge leaves no lock point")
+    return 2 * gain / (effective + math.sqrt(discriminant))
+
+
+# ----------------------------------------------------------------------------
+# Fit to block runs
+# ----------------------------------------------------------------------------
+
+# Block runs of the fit: supply, temperature and code. Both codes see all
+# three temperatures, for the strings, and the five supply and temperature
+# points hold the four ends of the range, where the rows are judged.
+GRID = [
+    (1.80, 27.0, 0), (1.80, 27.0, CODES - 1),
+    (1.62, 0.0, 0), (1.98, 70.0, 0),
+    (1.98, 0.0, CODES - 1), (1.62, 70.0, CODES - 1),
+]
+
+STRING_KEYS = {"r_h": "r_h_mohm", "r_g": "r_g_mohm"}
+SURFACE_KEYS = ["m_ratio", "offset_mv", "i_r_na", "c_pf"]
+
+
+def terms(vdd, temp):
+    """Surface terms in supply and temperature: 1, dV, dT, dT^2, dV*dT."""
+    supply = vdd - REFERENCE_VDD
+    heat = temp - REFERENCE_TEMP
+    return [1.0, supply, heat, heat * heat, supply * heat]
+
+
+def fit_surface(points):
+    """Coefficients of a surface through (vdd, temp, value) points.
+
+    Terms the points cannot tell apart are dropped from the end of the
+    list, so two temperatures give a line in temperature and one supply
+    gives no supply term.
+    """
+    rows = np.array([terms(vdd, temp) for vdd, temp, _ in points])
+    values = np.array([value for _, _, value in points])
+    for count in range(rows.shape[1], 0, -1):
+        columns = [0, 1, 2, 3, 4][:count]
+        if count >= 2 and len({round(vdd, 6) for vdd, _, _ in points}) < 2:
+            columns = [c for c in columns if c not in (1, 4)]
+        matrix = rows[:, columns]
+        if np.linalg.matrix_rank(matrix) == len(columns):
+            solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+            coefficients = np.zeros(rows.shape[1])
+            coefficients[columns] = solution
+            return coefficients
+    raise BenchError("no points to fit")
+
+
+class Fit:
+    """Model parameters against supply and temperature at one corner.
+
+    R_H and R_G at codes 0 and 63 are each quadratic in temperature. The
+    bypass switches, the only part of a string that moves with supply,
+    are under 0.2 % of it. Every other parameter is a surface in supply
+    and temperature (terms).
+    """
+
+    def __init__(self, runs):
+        """runs: (vdd, temp, code, figures) of each block run."""
+        self.runs = runs
+        self.strings = {}
+        for code in (0, CODES - 1):
+            for name, key in STRING_KEYS.items():
+                points = [(REFERENCE_VDD, temp, figures[key])
+                          for _, temp, run_code, figures in runs if run_code == code]
+                if not points:
+                    raise BenchError(f"no block run at code {code}")
+                self.strings[f"{name}{code}_mohm"] = fit_surface(points)
+        self.surfaces = {}
+        for key in SURFACE_KEYS + list(DEFAULTS):
+            points = [(vdd, temp, figures[key]) for vdd, temp, _, figures in runs if key in figures]
+            if points:
+                self.surfaces[key] = fit_surface(points)
+            elif key not in DEFAULTS:
+                raise BenchError(f"no block run printed {key}")
+
+    def parameters(self, vdd, temp):
+        """Equation parameters at a supply and temperature."""
+        row = np.array(terms(vdd, temp))
+        heat = np.array(terms(REFERENCE_VDD, temp))
+        values = {key: float(row @ c) for key, c in self.surfaces.items()}
+        values.update({key: float(heat @ c) for key, c in self.strings.items()})
+        return values
+
+    def frequency(self, vdd, temp, code):
+        """Model frequency in hertz."""
+        return equation(self.parameters(vdd, temp), code)
+
+    def search(self, phase=0.0):
+        """Code the start-up search picks at 1.8 V and 27 C, and its frequency."""
+        parameters = self.parameters(REFERENCE_VDD, REFERENCE_TEMP)
+        code, _ = search(lambda trial: equation(parameters, trial), phase)
+        return code, equation(parameters, code)
+
+
+def block_runs(corner, run=None):
+    """Block runs of the fit through the corner's models and cells.
+
+    run(bench, vdd, temp, params) defaults to the corner's own runs; the
+    trimmed bench passes runs that its points share.
+    """
+    run = run or (lambda bench, vdd, temp, params: corner.run(bench, vdd, temp, params)[1])
+    runs = []
+    for vdd, temp, code in GRID:
+        figures = run("core_values.sp", vdd, temp, {"code": code})
+        missing = [key for key in list(STRING_KEYS.values()) + SURFACE_KEYS if key not in figures]
+        if missing:
+            raise BenchError(f"core_values printed no {', '.join(missing)}")
+        runs.append((vdd, temp, code, figures))
+    return runs
 
 
 # ----------------------------------------------------------------------------
@@ -103,3 +251,83 @@ def search(frequency_of, phase=0.0):
     if distance(upper) < distance(lower):
         code += 1
     return code, counts
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+ENDS = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
+
+
+def figures(fit):
+    """Search result and fitted parameters, as the model bench prints them."""
+    code, frequency = fit.search()
+    middle = fit.parameters(REFERENCE_VDD, REFERENCE_TEMP)
+    r_h, r_g = strings(middle, code)
+
+    # First-order temperature coefficients at 27 C, from the fitted curves
+    def slope(key):
+        cold, hot = (strings(fit.parameters(REFERENCE_VDD, REFERENCE_TEMP + step), code)
+                     for step in (-0.5, 0.5))
+        index = {"r_h": 0, "r_g": 1}[key]
+        return (hot[index] - cold[index]) / (r_h, r_g)[index] * 1e6
+
+    low, high = (fit.parameters(vdd, REFERENCE_TEMP)["m_ratio"] for vdd in (1.62, 1.98))
+    drifts = [(fit.frequency(vdd, temp, code) / frequency - 1) * 100 for vdd, temp in ENDS]
+    offsets = [abs(fit.parameters(vdd, temp)["offset_mv"]) for vdd, temp in ENDS + [(REFERENCE_VDD, REFERENCE_TEMP)]]
+    return {
+        "search_mhz": frequency / 1e6,
+        "search_code": code,
+        "f_code0_mhz": fit.frequency(REFERENCE_VDD, REFERENCE_TEMP, 0) / 1e6,
+        "f_code63_mhz": fit.frequency(REFERENCE_VDD, REFERENCE_TEMP, CODES - 1) / 1e6,
+        "m_ratio": middle["m_ratio"],
+        "m_supply_pct": (high / low - 1) * 100,
+        "k_ratio": middle["m_ratio"] * r_g / r_h,
+        "tc_h_ppm": slope("r_h"),
+        "tc_g_ppm": slope("r_g"),
+        "offset_mv": middle["offset_mv"],
+        "offset_largest_mv": max(offsets),
+        "c_pf": middle["c_pf"],
+        "i_r_na": middle["i_r_na"],
+        "drift_lowest_pct": min(drifts),
+        "drift_highest_pct": max(drifts),
+        "vref_charge_fc": middle.get("vref_charge_fc", 0.0),
+    }
+
+
+def curves(fit):
+    """Frequency against code at 1.8 V and 27 C, and against temperature at the searched code."""
+    code, _ = fit.search()
+    return {
+        "search_code": code,
+        "code": [[trial, fit.frequency(REFERENCE_VDD, REFERENCE_TEMP, trial) / 1e6]
+                 for trial in range(CODES)],
+        "temperature": [[vdd, temp, fit.frequency(vdd, temp, code) / 1e6]
+                        for vdd in (1.62, REFERENCE_VDD, 1.98) for temp in range(0, 71, 5)],
+        "grid": [[vdd, temp, code, figures] for vdd, temp, code, figures in fit.runs],
+    }
+
+
+def main():
+    try:
+        corner = Corner(os.environ)
+        fit = Fit(block_runs(corner))
+        results = figures(fit)
+
+        # Curves for the records, beside the runs
+        record = dict(curves(fit), search_mhz=results["search_mhz"],
+                      corner=os.environ.get("SIGNOFF_CORNER", ""), seed=os.environ.get("SIGNOFF_SEED", ""))
+        with open(os.path.join(corner.folder, "model.json"), "w") as out:
+            json.dump(record, out, indent=1)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

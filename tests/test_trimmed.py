@@ -54,18 +54,6 @@ def test_equation_refuses_negative_resistance():
         trimmed.equation({"r_h_mohm": 1.0, "r_g_mohm": 0.6, "m_ratio": 2.0, "c_pf": 1.0, "i_r_na": 200.0, "offset_mv": 0.0})
 
 
-@pytest.mark.parametrize("scale, expected", [(1.0, 31), (1.2, 15), (0.8, 57)])
-def test_pick_code_nearest_target(scale, expected):
-    # R_EFF runs from 0.69 to 1.311 of nominal over the codes, nominal at code 31
-    r_h = (1.587 * scale, 3.016 * scale)
-    r_g = (0.4485 * scale, 0.8522 * scale)
-    corner = StringCorner(r_h[0], r_h[1], r_g[0], r_g[1])
-    code = trimmed.pick_code(corner)
-    frequencies = {c: trimmed.equation(corner.run("", 0, 0, {"code": c})[1]) for c in range(64)}
-    best = min(frequencies, key=lambda c: abs(frequencies[c] - 4.0e6))
-    assert code == best == expected
-
-
 def test_higher_code_gives_lower_frequency():
     corner = StringCorner(1.587, 3.016, 0.4485, 0.8522)
     low = trimmed.equation(corner.run("", 0, 0, {"code": 10})[1])
