@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 CONFIG    := signoff/taflo.toml
 CORNER    ?= tt
 
-BENCHES := lock step amplifier chopper startup trimmed reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference
+BENCHES := lock step amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference
 
-.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple $(BENCHES)
+.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records $(BENCHES)
 
 all: test
 
@@ -49,6 +49,20 @@ end_mismatch:
 # Fastest loop at its trim code
 ripple:
 	$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 5 --at code=62
+
+# Model curves and searches into doc/records
+model_code: extracted
+	$(PYTHON) tools/model_records.py code
+
+model_temperature: extracted
+	$(PYTHON) tools/model_records.py temperature
+
+model_search: extracted
+	$(PYTHON) tools/model_records.py search
+
+# All three, each corner run once
+model_records: extracted
+	$(PYTHON) tools/model_records.py code temperature search
 
 # Measurement tests
 unit:

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Run the model bench at many corners and write its curves as CSV.
 
-    python3 tools/model_records.py code|temperature|search
+    python3 tools/model_records.py code|temperature|search [...]
 
 Each record is one `signoff sim` of the model bench per corner, one at a
 time, since every run empties the bench's folder. The bench fits the
@@ -47,8 +47,21 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
+RUNS = {}
+
+
 def model_runs(config, corner, samples=0):
-    """model.json of each run of one signoff sim, or the failure's last line."""
+    """model.json of each run of one signoff sim, or the failure's last line.
+
+    Records asked for together share their runs.
+    """
+    if (config, corner, samples) not in RUNS:
+        RUNS[config, corner, samples] = simulate(config, corner, samples)
+    return RUNS[config, corner, samples]
+
+
+def simulate(config, corner, samples):
+    """One signoff sim of the model bench."""
     command = ["signoff", "sim", config, "model", "--corner", corner]
     if samples:
         command += ["--samples", str(samples)]
@@ -131,9 +144,9 @@ def search_record():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["code", "temperature", "search"])
-    record = parser.parse_args().record
-    failed = {"code": code_record, "temperature": temperature_record, "search": search_record}[record]()
+    parser.add_argument("record", nargs="+", choices=["code", "temperature", "search"])
+    makers = {"code": code_record, "temperature": temperature_record, "search": search_record}
+    failed = [record for record in parser.parse_args().record if makers[record]()]
     return 1 if failed else 0
 
 

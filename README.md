@@ -113,6 +113,52 @@ the generic-poly strips, which Magic does not extract, and every bench of
 
 ![Drawn core](doc/core_layout.png)
 
+### 1.5 Model
+
+The Python model `taflo/model.py` gives the locked frequency against
+supply, temperature and code. The loop locks where the converter's mean
+output equals VREF less the op-amp's input offset V_OS, so the model is the
+design equation f = n·M/(2·C·(R_H − M·R_G − V_OS/I_R)) with its parameters
+fitted at each corner. R_H and R_G are straight lines in the code between
+codes 0 and 63, each end quadratic in temperature. The mirror ratio M, the
+offset, I_R and C are each a surface in supply and temperature with a
+constant, a supply term, a linear and a square temperature term and a
+cross term. Two more parameters, the charge that the pair rotation takes
+from VREF each converter period and the converter's charge error, are
+terms of the equation and are zero until a block bench gives them.
+
+The fit takes the core's block bench `core_values` through the corner's
+models and cells at the six points below. Both codes see all three
+temperatures, and the five supply and temperature points include the four
+ends of the range, so the model returns the block values there.
+
+| Supply (V) | Temperature (°C) | Code |
+|---|---|---|
+| 1.80 | 27 | 0 and 63 |
+| 1.62 | 0 | 0 |
+| 1.98 | 70 | 0 |
+| 1.98 | 0 | 63 |
+| 1.62 | 70 | 63 |
+
+The search of the start-up logic runs on the fitted model at 1.8 V and
+27 °C. It counts VCO cycles over four reference periods, searches the six
+bits from the MSB and keeps the nearer of the two codes that bracket the
+target. The command bench `model` prints the figures below, and the trimmed
+bench takes its code from the same search and compares the model with the
+loop at each point.
+
+| Figure | Meaning |
+|---|---|
+| `search_mhz`, `search_code` | model frequency at the code the search keeps, and that code |
+| `f_code0_mhz`, `f_code63_mhz` | model frequency at the ends of the code range, 1.8 V and 27 °C |
+| `m_ratio`, `m_supply_pct` | mirror ratio, and its change from 1.62 to 1.98 V at 27 °C |
+| `k_ratio` | M·R_G/R_H at the searched code |
+| `tc_h_ppm`, `tc_g_ppm` | first-order temperature coefficients of R_H and R_G at 27 °C |
+| `offset_mv`, `offset_largest_mv` | op-amp input offset at 1.8 V and 27 °C, and the largest over the range ends |
+| `c_pf`, `i_r_na` | converter capacitor and reference branch current |
+| `drift_lowest_pct`, `drift_highest_pct` | model frequency at the range ends against 1.8 V and 27 °C, at the searched code |
+| `vref_charge_fc` | charge taken from VREF per converter period, zero until a block bench gives it |
+
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
@@ -234,6 +280,10 @@ make targets, listed below.
 | `end_mismatch` | the trimmed loop at ss_cold and ff_hot on five seeds |
 | `ripple` | the lock bench's ripple at ss_cold, the fastest loop, at its trim code 62, on five seeds |
 | `picture` | `doc/core_layout.png` from the drawn core |
+| `model_code` | model frequency against code at 1.8 V and 27 °C at the three corners, into `doc/records/model_code.csv` |
+| `model_temperature` | model frequency against temperature at 1.62, 1.8 and 1.98 V at the searched code, three corners, into `doc/records/model_temperature.csv` |
+| `model_search` | the model's search at the three corners, the ten transistor and passive corners and five mismatch samples at tt, into `doc/records/model_search.csv` |
+| `model_records` | the three model records above, each corner run once |
 
 The records below come from development runs of commit 6787223 with the
 core extracted. The ripple record at ss_cold and code 62 gave 0.87 to
