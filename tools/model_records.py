@@ -5,8 +5,8 @@
 
     python3 tools/model_records.py code|temperature|search [...]
 
-Each record is one `signoff sim` of the model bench per corner, one at a
-time, since every run empties the bench's folder. The bench fits the
+Each group of corners is one `signoff sim` of the model bench, in its own
+folder under build/records, on two cores at most. The bench fits the
 model to the core's block runs at the corner and leaves model.json beside
 them, with its search and its curves. Every CSV starts with a comment line
 that names this script, the runs and the commit they were made from. A
@@ -31,11 +31,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECORDS = os.path.join(ROOT, "doc", "records")
 LOCKED = "signoff/taflo.toml"
-CROSSED = "runs/corners.toml"
+CROSSED = "runs/model.toml"
 LOCKED_CORNERS = ["tt", "ss_cold", "ff_hot"]
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 CROSSED_CORNERS = [f"{process}_{passive}" for process in PROCESSES for passive in ("low", "high")]
 SAMPLES = 5
+JOBS = 2
 
 
 def commit():
@@ -50,34 +51,46 @@ def commit():
 RUNS = {}
 
 
-def model_runs(config, corner, samples=0):
-    """model.json of each run of one signoff sim, or the failure's last line.
+def model_runs(config, corners, samples=0):
+    """model.json of each run of one signoff sim, by corner, and the sim's status.
 
     Records asked for together share their runs.
     """
-    if (config, corner, samples) not in RUNS:
-        RUNS[config, corner, samples] = simulate(config, corner, samples)
-    return RUNS[config, corner, samples]
+    key = (config, tuple(corners), samples)
+    if key not in RUNS:
+        RUNS[key] = simulate(config, corners, samples)
+    return RUNS[key]
 
 
-def simulate(config, corner, samples):
-    """One signoff sim of the model bench."""
-    command = ["signoff", "sim", config, "model", "--corner", corner]
-    if samples:
-        command += ["--samples", str(samples)]
+def simulate(config, corners, samples):
+    """One signoff sim of the model bench at some corners.
+
+    A corner with no model.json failed, and its status holds the sim's last
+    line. A missed row is no failure here: the record shows the figure.
+    """
+    name = os.path.splitext(os.path.basename(config))[0]
+    out = os.path.join("build", "records", f"{name}_{samples}")
+    command = ["signoff", "sim", config, "model", "--corner", ",".join(corners), "-j", str(JOBS),
+               "--out", out, "--samples", str(samples)]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    name = os.path.splitext(os.path.basename(config))[0]
-    found = sorted(glob.glob(os.path.join(ROOT, "build", "signoff", f"{name}.sim.model",
-                                          "spec", "model", "*", "model.json")))
-    runs = []
-    for path in found:
+    lines = (result.stdout + result.stderr).strip().splitlines() or ["no output"]
+    with open(os.path.join(ROOT, out + ".log"), "w") as log:
+        log.write("\n".join(lines) + "\n")
+
+    by_corner = {corner: [] for corner in corners}
+    for path in sorted(glob.glob(os.path.join(ROOT, out, "**", "model.json"), recursive=True)):
         with open(path) as source:
-            runs.append(json.load(source))
-    if result.returncode or not runs or (samples and len(runs) < samples):
-        lines = (result.stdout + result.stderr).strip().splitlines() or ["no output"]
-        return runs, f"failed: {lines[-1]}"
-    return runs, "ok"
+            run = json.load(source)
+        by_corner.setdefault(run["corner"], []).append(run)
+    statuses = {}
+    for corner in corners:
+        expected = 1 + samples if samples else 1
+        if len(by_corner[corner]) < expected:
+            statuses[corner] = f"failed: {len(by_corner[corner])} of {expected} runs, {lines[-1]}"
+        else:
+            statuses[corner] = "ok"
+    return by_corner, statuses
 
 
 def write(record, header, columns, rows):
@@ -97,46 +110,43 @@ def source(config):
 
 
 def code_record():
-    rows, failed = [], False
+    by_corner, statuses = model_runs(LOCKED, LOCKED_CORNERS)
+    rows = []
     for corner in LOCKED_CORNERS:
-        runs, status = model_runs(LOCKED, corner)
-        failed |= status != "ok"
-        if status != "ok":
-            rows.append([corner, "", "", status])
-        for run in runs[:1]:
-            rows += [[corner, code, f"{frequency:.6f}", status] for code, frequency in run["code"]]
+        if statuses[corner] != "ok":
+            rows.append([corner, "", "", statuses[corner]])
+        for run in by_corner[corner][:1]:
+            rows += [[corner, code, f"{frequency:.6f}", statuses[corner]] for code, frequency in run["code"]]
     write("model_code.csv", source(LOCKED), ["corner", "code", "f_mhz", "status"], rows)
-    return failed
+    return any(status != "ok" for status in statuses.values())
 
 
 def temperature_record():
-    rows, failed = [], False
+    by_corner, statuses = model_runs(LOCKED, LOCKED_CORNERS)
+    rows = []
     for corner in LOCKED_CORNERS:
-        runs, status = model_runs(LOCKED, corner)
-        failed |= status != "ok"
-        if status != "ok":
-            rows.append([corner, "", "", "", "", status])
-        for run in runs[:1]:
-            rows += [[corner, run["search_code"], vdd, temp, f"{frequency:.6f}", status]
+        if statuses[corner] != "ok":
+            rows.append([corner, "", "", "", "", statuses[corner]])
+        for run in by_corner[corner][:1]:
+            rows += [[corner, run["search_code"], vdd, temp, f"{frequency:.6f}", statuses[corner]]
                      for vdd, temp, frequency in run["temperature"]]
     write("model_temperature.csv", source(LOCKED),
           ["corner", "code", "vdd_v", "temp_c", "f_mhz", "status"], rows)
-    return failed
+    return any(status != "ok" for status in statuses.values())
 
 
 def search_record():
+    plan = [(LOCKED, LOCKED_CORNERS, 0), (CROSSED, CROSSED_CORNERS, 0), (CROSSED, ["tt"], SAMPLES)]
     rows, failed = [], False
-    plan = [(LOCKED, corner, 0) for corner in LOCKED_CORNERS]
-    plan += [(CROSSED, corner, 0) for corner in CROSSED_CORNERS]
-    plan += [(LOCKED, "tt", SAMPLES)]
-    for config, corner, samples in plan:
-        runs, status = model_runs(config, corner, samples)
-        failed |= status != "ok"
-        if not runs:
-            rows.append([corner, "", "", "", status])
-        for run in runs:
-            rows.append([corner, run.get("seed", ""), run["search_code"],
-                         f"{run['search_mhz']:.6f}", status])
+    for config, corners, samples in plan:
+        by_corner, statuses = model_runs(config, corners, samples)
+        for corner in corners:
+            failed |= statuses[corner] != "ok"
+            if not by_corner[corner]:
+                rows.append([corner, "", "", "", statuses[corner]])
+            for run in sorted(by_corner[corner], key=lambda run: str(run.get("seed", ""))):
+                rows.append([corner, run.get("seed", ""), run["search_code"],
+                             f"{run['search_mhz']:.6f}", statuses[corner]])
     write("model_search.csv", source(f"{LOCKED} and {CROSSED}"),
           ["corner", "seed", "code", "f_mhz", "status"], rows)
     return failed
