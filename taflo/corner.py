@@ -92,13 +92,14 @@ class Corner:
                  if not line.startswith("*")]
         return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
 
-    def shared(self, bench, vdd, temp, params, compute):
+    def shared(self, bench, vdd, temp, params, compute, wait=True):
         """Figures of a run that other points of the corner may share.
 
         The first point to need the run makes it, by compute(folder), beside
         the point folders, and the others wait on its lock and read its
         figures. A failed run leaves no result, and the next point to ask
-        runs it again.
+        runs it again. Without wait, a run that another point is making
+        gives None at once.
         """
         key = self.key(bench, vdd, temp, params)
         folder = os.path.join(os.path.dirname(self.folder), f"shared_{key}")
@@ -107,7 +108,10 @@ class Corner:
         # One run, the rest wait
         result = os.path.join(folder, "figures.json")
         with open(os.path.join(folder, "lock"), "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+            except BlockingIOError:
+                return None
             if not os.path.exists(result):
                 figures = {name: float(value) for name, value in compute(folder).items()}
                 with open(result + ".part", "w") as out:
@@ -116,7 +120,23 @@ class Corner:
             with open(result) as found:
                 return json.load(found)
 
-    def shared_run(self, bench, vdd, temp, params):
-        """Figures of a block run that other points of the corner may share."""
-        return self.shared(bench, vdd, temp, params,
-                           lambda folder: self.run(bench, vdd, temp, params, folder)[1])
+    def shared_runs(self, requests):
+        """Figures of block runs that other points of the corner may share.
+
+        requests holds (bench, vdd, temp, params) of each run. Each point
+        first makes the runs that no other point is making, so the points
+        of a corner share the work, and then waits for the rest.
+        """
+        def made(request, wait):
+            bench, vdd, temp, params = request
+            return self.shared(bench, vdd, temp, params,
+                               lambda folder: self.run(bench, vdd, temp, params, folder)[1], wait)
+
+        results = [None] * len(requests)
+        while None in results:
+            left = [index for index, figures in enumerate(results) if figures is None]
+            for index in left:
+                results[index] = made(requests[index], wait=False)
+            if all(results[index] is None for index in left):
+                results[left[0]] = made(requests[left[0]], wait=True)
+        return results

@@ -186,16 +186,18 @@ class Fit:
         return code, equation(parameters, code)
 
 
-def block_runs(corner, run=None):
+def block_runs(corner, shared=False):
     """Block runs of the fit through the corner's models and cells.
 
-    run(bench, vdd, temp, params) defaults to the corner's own runs; the
-    trimmed bench passes runs that its points share.
+    With shared, the points of a trimmed corner share the runs.
     """
-    run = run or (lambda bench, vdd, temp, params: corner.run(bench, vdd, temp, params)[1])
+    requests = [("core_values.sp", vdd, temp, {"code": code}) for vdd, temp, code in GRID]
+    if shared:
+        results = corner.shared_runs(requests)
+    else:
+        results = [corner.run(*request)[1] for request in requests]
     runs = []
-    for vdd, temp, code in GRID:
-        figures = run("core_values.sp", vdd, temp, {"code": code})
+    for (vdd, temp, code), figures in zip(GRID, results):
         missing = [key for key in list(STRING_KEYS.values()) + SURFACE_KEYS if key not in figures]
         if missing:
             raise BenchError(f"core_values printed no {', '.join(missing)}")

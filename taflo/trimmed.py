@@ -81,7 +81,7 @@ def shared_loop_frequency(corner, code, vdd, temp):
 def main():
     try:
         corner = Corner(os.environ)
-        fit = model.Fit(model.block_runs(corner, corner.shared_run))
+        fit = model.Fit(model.block_runs(corner, shared=True))
         code, searched = fit.search()
         predicted = fit.frequency(corner.vdd, corner.temp, code)
         frequency = loop_frequency(corner, code, corner.vdd, corner.temp)

@@ -149,25 +149,33 @@ def test_largest_offset_either_sign(sign):
 # Block runs and failures
 # ----------------------------------------------------------------------------
 
-def test_block_runs_cover_the_grid():
-    asked = []
+class BlockCorner:
+    """A corner whose core values come from the made-up block."""
 
-    def run(bench, vdd, temp, params):
-        asked.append((bench, vdd, temp, params["code"]))
-        return block(vdd, temp, params["code"])
+    def __init__(self, drop=None):
+        self.asked = []
+        self.drop = drop
 
-    model.block_runs(None, run)
-    assert asked == [("core_values.sp", vdd, temp, code) for vdd, temp, code in model.GRID]
+    def run(self, bench, vdd, temp, params):
+        self.asked.append((bench, vdd, temp, params["code"]))
+        values = block(vdd, temp, params["code"])
+        values.pop(self.drop, None)
+        return "", values
+
+    def shared_runs(self, requests):
+        return [self.run(*request)[1] for request in requests]
+
+
+@pytest.mark.parametrize("shared", [False, True])
+def test_block_runs_cover_the_grid(shared):
+    corner = BlockCorner()
+    model.block_runs(corner, shared)
+    assert corner.asked == [("core_values.sp", vdd, temp, code) for vdd, temp, code in model.GRID]
 
 
 def test_block_runs_refuse_a_missing_figure():
-    def run(bench, vdd, temp, params):
-        values = block(vdd, temp, params["code"])
-        del values["offset_mv"]
-        return values
-
     with pytest.raises(model.BenchError):
-        model.block_runs(None, run)
+        model.block_runs(BlockCorner(drop="offset_mv"))
 
 
 def test_failed_simulation_exits_nonzero(tmp_path, monkeypatch):

@@ -143,3 +143,25 @@ def test_failed_reference_run_is_run_again(tmp_path, locked):
     second = LoopCorner(tmp_path / "second", "* cells\n", HEADER)
     assert trimmed.shared_loop_frequency(second, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
     assert len(second.loops) == 1
+
+
+def test_block_runs_shared_by_points(tmp_path):
+    requests = [("core_values.sp", 1.8, 27.0, {"code": code}) for code in (0, 63)]
+    first = LoopCorner(tmp_path / "tt_temp_0_vdd_1.62", "* cells\n", HEADER)
+    second = LoopCorner(tmp_path / "tt_temp_70_vdd_1.98", "* cells\n",
+                        HEADER.replace("temp=0 vdd=1.62", "temp=70 vdd=1.98"))
+    assert first.shared_runs(requests) == [{}, {}]
+    assert second.shared_runs(requests) == [{}, {}]
+    assert len(first.loops) == 2 and second.loops == []
+
+
+def test_busy_run_left_to_its_maker(tmp_path):
+    import fcntl
+    corner = LoopCorner(tmp_path / "point", "* cells\n", HEADER)
+    key = corner.key("core_values.sp", 1.8, 27.0, {"code": 0})
+    folder = tmp_path / f"shared_{key}"
+    folder.mkdir()
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        assert corner.shared("core_values.sp", 1.8, 27.0, {"code": 0}, lambda path: {}, wait=False) is None
+    assert corner.loops == []
