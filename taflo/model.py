@@ -151,6 +151,7 @@ class Fit:
     def __init__(self, runs):
         """runs: (vdd, temp, code, figures) of each block run."""
         self.runs = runs
+        self.charges = []
         self.strings = {}
         for code in (0, CODES - 1):
             for name, key in STRING_KEYS.items():
@@ -166,6 +167,11 @@ class Fit:
                 self.surfaces[key] = fit_surface(points)
             elif key not in DEFAULTS:
                 raise BenchError(f"no block run printed {key}")
+
+    def add_charge(self, vdd, temp, charge_fc):
+        """Take the VREF charge of one block run into the fit."""
+        self.charges.append((vdd, temp, charge_fc))
+        self.surfaces["vref_charge_fc"] = fit_surface(self.charges)
 
     def parameters(self, vdd, temp):
         """Equation parameters at a supply and temperature."""
@@ -203,6 +209,61 @@ def block_runs(corner, shared=False):
             raise BenchError(f"core_values printed no {', '.join(missing)}")
         runs.append((vdd, temp, code, figures))
     return runs
+
+
+# Clock of the charge bench, and its converter period
+CHARGE_CLOCK_HZ = 4.0e6
+CHARGE_PERIOD = CYCLES / CHARGE_CLOCK_HZ
+
+
+def held_level(fit, vdd, temp, code):
+    """VREF where the loop locks at a code, I_R*R_H, in volts."""
+    parameters = fit.parameters(vdd, temp)
+    r_h, _ = strings(parameters, code)
+    return parameters["i_r_na"] * 1e-9 * r_h
+
+
+def vref_charge(fit, vdd, temp, code, figures):
+    """Charge taken from VREF per converter period, in fC, from a model_charge run.
+
+    Statically the source takes I_R - V_REF/R_H. The rotation takes q a
+    period more from VREF, so the source takes q/T less.
+    """
+    missing = [key for key in ("source_na", "held_v") if key not in figures]
+    if missing:
+        raise BenchError(f"model_charge printed no {', '.join(missing)}")
+    parameters = fit.parameters(vdd, temp)
+    r_h, _ = strings(parameters, code)
+    static = parameters["i_r_na"] * 1e-9 - figures["held_v"] / r_h
+    return (static - figures["source_na"] * 1e-9) * CHARGE_PERIOD * 1e15
+
+
+def charge_request(fit, vdd, temp, code):
+    """Bench, supply, temperature and parameters of a charge run."""
+    level = round(held_level(fit, vdd, temp, code), 5)
+    return ("model_charge.sp", vdd, temp, {"code": code, "vref": level})
+
+
+def add_charge(corner, fit, vdd, temp, code, shared=False):
+    """Run the charge bench at a point and take its charge into the fit."""
+    request = charge_request(fit, vdd, temp, code)
+    figures = corner.shared_runs([request])[0] if shared else corner.run(*request)[1]
+    charge = vref_charge(fit, vdd, temp, code, figures)
+    fit.add_charge(vdd, temp, charge)
+    return charge
+
+
+def searched_fit(corner, shared=False):
+    """Fit at the corner with the VREF charge at 1.8 V and 27 C.
+
+    The charge run needs a code, so the search runs first without it, and
+    again with it. A code that then moves by one changes VREF by about
+    1 %, and the charge by less than the fit can see.
+    """
+    fit = Fit(block_runs(corner, shared))
+    code, _ = fit.search()
+    add_charge(corner, fit, REFERENCE_VDD, REFERENCE_TEMP, code, shared)
+    return fit
 
 
 # ----------------------------------------------------------------------------
@@ -314,7 +375,7 @@ def curves(fit):
 def main():
     try:
         corner = Corner(os.environ)
-        fit = Fit(block_runs(corner))
+        fit = searched_fit(corner)
         results = figures(fit)
 
         # Curves for the records, beside the runs

@@ -81,8 +81,9 @@ def shared_loop_frequency(corner, code, vdd, temp):
 def main():
     try:
         corner = Corner(os.environ)
-        fit = model.Fit(model.block_runs(corner, shared=True))
+        fit = model.searched_fit(corner, shared=True)
         code, searched = fit.search()
+        charge = model.add_charge(corner, fit, corner.vdd, corner.temp, code)
         predicted = fit.frequency(corner.vdd, corner.temp, code)
         frequency = loop_frequency(corner, code, corner.vdd, corner.temp)
         reference = shared_loop_frequency(corner, code, REFERENCE_VDD, REFERENCE_TEMP)
@@ -97,6 +98,7 @@ def main():
     print(f"drift_pct = {(frequency / reference - 1) * 100:.4g}")
     print(f"reference_mhz = {reference / 1e6:.6g}")
     print(f"reference_agreement_pct = {abs(searched / reference - 1) * 100:.4g}")
+    print(f"vref_charge_fc = {charge:.4g}")
     return 0
 
 

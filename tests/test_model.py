@@ -150,7 +150,13 @@ def test_largest_offset_either_sign(sign):
 # ----------------------------------------------------------------------------
 
 class BlockCorner:
-    """A corner whose core values come from the made-up block."""
+    """A corner whose core values come from the made-up block.
+
+    Its rotation takes CHARGE_FC from VREF each converter period, so the
+    charge bench's source takes that over 1 us less than I_R - V/R_H.
+    """
+
+    CHARGE_FC = 0.6
 
     def __init__(self, drop=None):
         self.asked = []
@@ -159,6 +165,9 @@ class BlockCorner:
     def run(self, bench, vdd, temp, params):
         self.asked.append((bench, vdd, temp, params["code"]))
         values = block(vdd, temp, params["code"])
+        if bench == "model_charge.sp":
+            static = values["i_r_na"] - params["vref"] / values["r_h_mohm"] * 1e3
+            values = {"source_na": static - self.CHARGE_FC, "held_v": params["vref"]}
         values.pop(self.drop, None)
         return "", values
 
@@ -176,6 +185,39 @@ def test_block_runs_cover_the_grid(shared):
 def test_block_runs_refuse_a_missing_figure():
     with pytest.raises(model.BenchError):
         model.block_runs(BlockCorner(drop="offset_mv"))
+
+
+def test_charge_run_known_answer():
+    corner = BlockCorner()
+    fit = model.searched_fit(corner)
+    bench, vdd, temp, code = corner.asked[-1]
+    assert (bench, vdd, temp) == ("model_charge.sp", 1.8, 27.0)
+    assert fit.parameters(1.62, 0.0)["vref_charge_fc"] == pytest.approx(BlockCorner.CHARGE_FC, rel=1e-6)
+    assert model.figures(fit)["vref_charge_fc"] == pytest.approx(BlockCorner.CHARGE_FC, rel=1e-6)
+
+
+def test_charge_run_held_at_lock_level():
+    fit = made_up_fit()
+    bench, vdd, temp, params = model.charge_request(fit, 1.62, 70.0, 40)
+    values = block(1.62, 70.0, 40)
+    assert params["vref"] == pytest.approx(values["i_r_na"] * values["r_h_mohm"] * 1e-3, abs=1e-5)
+
+
+def test_charge_at_point_joins_the_fit():
+    corner = BlockCorner()
+    fit = model.searched_fit(corner)
+    BlockCorner.CHARGE_FC = 0.9
+    try:
+        model.add_charge(corner, fit, 1.62, 0.0, 30)
+    finally:
+        BlockCorner.CHARGE_FC = 0.6
+    assert fit.parameters(1.62, 0.0)["vref_charge_fc"] == pytest.approx(0.9, rel=1e-6)
+    assert fit.parameters(1.8, 27.0)["vref_charge_fc"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_charge_run_refuses_missing_figure():
+    with pytest.raises(model.BenchError):
+        model.vref_charge(made_up_fit(), 1.8, 27.0, 22, {"held_v": 0.46})
 
 
 def test_failed_simulation_exits_nonzero(tmp_path, monkeypatch):
