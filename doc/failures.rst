@@ -487,3 +487,87 @@ and with pair 1 held on VREF through 1 Ω, and takes T times the difference
 of the two mean currents over one rotation cycle. At tt the charge is 0.35
 to 0.68 fC (development run of the extracted core), and a window of two
 rotation cycles gave the same to 0.03 fC.
+
+8. Model
+========
+
+8.1 Loop read before it settles at ff_hot, 0 °C, 1.62 V
+-------------------------------------------------------
+
+The trimmed bench at ff_hot, 1.62 V and 0 °C (code 1, extracted core)
+read 4.0704 MHz against 3.9976 MHz by the fitted model without the VREF
+charge, a miss of 1.79 %. The lock bench run for 60 µs at the same point
+and code gave a lock time of 47.7 µs, and its modulation-cycle means
+were still falling at the end.
+
+The table below gives those means.
+
+==========  ==========
+Middle      Mean
+==========  ==========
+30.6 µs     5.1393 MHz
+38.3 µs     4.3993 MHz
+46.8 µs     4.1198 MHz
+49.7 µs     4.0727 MHz
+52.6 µs     4.0505 MHz
+55.6 µs     4.0263 MHz
+==========  ==========
+
+The acquisition overshoots from the ring's floor to 5.14 MHz and then
+settles slowly at that corner, where the ring's gain is lowest. The
+trimmed bench reads its loop over 46 to 55 µs, so it reads that tail and
+not the locked frequency, which the last means put near 4.0 MHz. The
+miss is in the loop's reading, not in the model, and the same reading
+sets ``f_trimmed`` and ``trim_spread`` there. A loop run that is settled
+when it is read (a longer run at the slow corner, or an acquisition with
+less overshoot) is needed, and ``model_agreement`` stays open at that
+point.
+
+8.2 Charge taken from VREF by the pair rotation
+-----------------------------------------------
+
+At ss_cold, 1.62 V and 0 °C (code 61, extracted core) the model without
+the VREF charge read 3.9984 MHz against 4.0304 MHz from the loop, 0.79 %
+low. Settled loops at tt read high in the same way (4.026 MHz from the lock
+bench at code 22 against 4.016 MHz by the model). The ``vref_charge`` deck
+with VREF held at the lock level of that point (0.602 V, I_R·R_H at code
+61) in place of 0.47 V gave 0.734 fC per converter period. With that
+charge the model gives 4.0324 MHz there, 0.05 % from the loop.
+
+The model now carries the charge q. It lowers VREF by q·R_H/T, so the
+locked frequency solves A/f = R_D − (q·R_H/(n·I_R))·f. Bench
+``model_charge`` holds VREF at I_R·R_H of the searched code with the pairs
+rotating, and q is T times the static I_R − V_REF/R_H of ``core_values``
+less the source's mean current over one rotation cycle. Both currents are
+means over the three pairs, so a pair's mismatch does not enter q. The
+model bench runs it at 1.8 V and 27 °C, and the trimmed bench also at its
+point. The 0.05 % above used the held-against-rotating charge of the
+``vref_charge`` deck at the point. The trimmed bench has not yet been run
+whole with ``model_charge``.
+
+8.3 Amplifier slips hidden by the chopper
+-----------------------------------------
+
+Two slips in stage 2 of the amplifier moved the offset of ``core_values``
+at tt from 0.006 mV to 0.207 mV (one of the three drive units left out)
+and to −0.197 mV (the drive units at L = 4 µm), 0.1 % of frequency. The
+balance of the first stage reaches the input at about 0.07 mV per mV, and
+the chopper cancels the rest. Neither is a useful planted fault. A load
+chopper switch on the wrong phase gives 102 mV at tt, and is the planted
+fault ``fault_circuit_model``.
+
+8.4 Charge run without the divider
+----------------------------------
+
+The model bench listed the reference, the core and the amplifier, and
+ngspice stopped on the charge deck with an unknown subcircuit, because
+only listed blocks reach the netlist. The bench now lists the divider.
+
+8.5 Trimmed points past their time limit
+----------------------------------------
+
+Two single-point runs of the trimmed bench (ff_hot and ss_cold at 1.62 V
+and 0 °C) ran past the bench's 20 minutes of wall time with 15.5 and 16.0
+CPU-minutes each, while four other jobs shared the machine. Their point
+loop runs had finished and gave the figures of 8.1 and 8.2. The limit is
+now 30 minutes.

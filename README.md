@@ -123,9 +123,12 @@ fitted at each corner. R_H and R_G are straight lines in the code between
 codes 0 and 63, each end quadratic in temperature. The mirror ratio M, the
 offset, I_R and C are each a surface in supply and temperature with a
 constant, a supply term, a linear and a square temperature term and a
-cross term. Two more parameters, the charge that the pair rotation takes
-from VREF each converter period and the converter's charge error, are
-terms of the equation and are zero until a block bench gives them.
+cross term. The pair rotation takes a charge q from VREF each converter
+period, which lowers VREF by q·R_H/T and raises the frequency by about
+1.2 % per fC, so the locked frequency solves
+A/f = R_D − (q·R_H/(n·I_R))·f with A = n·M/(2·C) and R_D the effective
+resistance above. The converter's charge error is a term of the equation
+too, and is zero until a block bench gives it.
 
 The fit takes the core's block bench `core_values` through the corner's
 models and cells at the six points below. Both codes see all three
@@ -139,6 +142,13 @@ ends of the range, so the model returns the block values there.
 | 1.98 | 70 | 0 |
 | 1.98 | 0 | 63 |
 | 1.62 | 70 | 63 |
+
+Bench `model_charge` then holds VREF at I_R·R_H of the searched code with
+the divider rotating the pairs at 4 MHz, and q is the converter period
+times the static I_R − V_REF/R_H of `core_values` less the source's mean
+current over one rotation cycle. The model bench runs it at 1.8 V and
+27 °C and holds q there at every supply and temperature. The trimmed bench
+runs it at its point as well.
 
 The search of the start-up logic runs on the fitted model at 1.8 V and
 27 °C. It counts VCO cycles over four reference periods, searches the six
@@ -157,7 +167,16 @@ loop at each point.
 | `offset_mv`, `offset_largest_mv` | op-amp input offset at 1.8 V and 27 °C, and the largest over the range ends |
 | `c_pf`, `i_r_na` | converter capacitor and reference branch current |
 | `drift_lowest_pct`, `drift_highest_pct` | model frequency at the range ends against 1.8 V and 27 °C, at the searched code |
-| `vref_charge_fc` | charge taken from VREF per converter period, zero until a block bench gives it |
+| `vref_charge_fc` | charge taken from VREF per converter period at 1.8 V and 27 °C |
+
+The model bench at the three corners gave the figures below (development
+run of commit 1728148 by `make model_records`, extracted core, model).
+
+| Corner | search_code | search_mhz | vref_charge_fc | drift at the range ends (%) |
+|---|---|---|---|---|
+| tt | 23 | 3.9990 | 0.567 | −0.31 to −0.11 |
+| ss_cold | 62 | 4.0071 | 0.482 | −0.43 to +0.05 |
+| ff_hot | 2 | 3.9792 | 0.488 | −0.41 to −0.04 |
 
 ## 2. Results
 
@@ -309,16 +328,18 @@ specification that are not built yet. These are listed below.
 
 | Part | State |
 |---|---|
-| model | Python model of frequency error against supply, temperature and code, with its search, not built |
 | search logic | SystemVerilog start-up search with its bench and reset test, not built |
 | flow | stock OpenROAD flow of the search logic, not built |
-| planted faults | the circuit fault that moves a figure of the model, and the logic fault, not built |
+| planted faults | the logic fault, not built |
 | line transient | bench of a 100 mV supply step after lock, not built |
 | CI time | the whole sign-off is over its budget of 150 CPU-minutes |
 
 The planted faults that are built are `fault_circuit`, a TRANSFER decode
 of S1 in place of S2 in the divider, which `divider_gap` catches, and
 `fault_layout`, the R_H bypass switch stack drawn with its taps in reverse
-order, which LVS of `signoff/core.toml` catches. Design failures met so
+order, which LVS of `signoff/core.toml` catches, and `fault_circuit_model`,
+a load chopper switch of the amplifier on the wrong phase, which
+`model_offset` on the model bench catches (120 to 131 mV against 0.4 mV at
+the three corners, development run with the patch applied). Design failures met so
 far, with cause and fix, are in `doc/failures.rst`. The project's table of
 the design review is `doc/design_review.rst`.
