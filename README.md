@@ -320,6 +320,13 @@ Every seed lies within 0.8 % of 4.000 MHz. At ff_hot one seed drifts by
 −1.001 % from its own loop run at 1.8 V and 27 °C, just outside the
 ±0.99 % of `trim_spread`, which CI judges without mismatch.
 
+The model records in `doc/records` come from one run of
+`tools/model_records.py code temperature search` on commit 1728148 with
+the core extracted, and are model figures. The search kept codes 2 to 62
+over the three corners and the ten transistor and passive corners, at
+3.9792 to 4.0247 MHz, and codes 20 to 25 on five mismatch samples at tt,
+at 3.9822 to 4.0128 MHz. No run failed. The records run took 4,005 CPU-seconds.
+
 ## 4. Open items
 
 The run's list of open items is `signoff/pending`, which `make test` prints
