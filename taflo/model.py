@@ -155,14 +155,14 @@ class Fit:
         self.strings = {}
         for code in (0, CODES - 1):
             for name, key in STRING_KEYS.items():
-                points = [(REFERENCE_VDD, temp, figures[key])
-                          for _, temp, run_code, figures in runs if run_code == code]
+                points = [(REFERENCE_VDD, temp, values[key])
+                          for _, temp, run_code, values in runs if run_code == code]
                 if not points:
                     raise BenchError(f"no block run at code {code}")
                 self.strings[f"{name}{code}_mohm"] = fit_surface(points)
         self.surfaces = {}
         for key in SURFACE_KEYS + list(DEFAULTS):
-            points = [(vdd, temp, figures[key]) for vdd, temp, _, figures in runs if key in figures]
+            points = [(vdd, temp, values[key]) for vdd, temp, _, values in runs if key in values]
             if points:
                 self.surfaces[key] = fit_surface(points)
             elif key not in DEFAULTS:
@@ -203,11 +203,11 @@ def block_runs(corner, shared=False):
     else:
         results = [corner.run(*request)[1] for request in requests]
     runs = []
-    for (vdd, temp, code), figures in zip(GRID, results):
-        missing = [key for key in list(STRING_KEYS.values()) + SURFACE_KEYS if key not in figures]
+    for (vdd, temp, code), values in zip(GRID, results):
+        missing = [key for key in list(STRING_KEYS.values()) + SURFACE_KEYS if key not in values]
         if missing:
             raise BenchError(f"core_values printed no {', '.join(missing)}")
-        runs.append((vdd, temp, code, figures))
+        runs.append((vdd, temp, code, values))
     return runs
 
 
@@ -223,19 +223,19 @@ def held_level(fit, vdd, temp, code):
     return parameters["i_r_na"] * 1e-9 * r_h
 
 
-def vref_charge(fit, vdd, temp, code, figures):
+def vref_charge(fit, vdd, temp, code, printed):
     """Charge taken from VREF per converter period, in fC, from a model_charge run.
 
     Statically the source takes I_R - V_REF/R_H. The rotation takes q a
     period more from VREF, so the source takes q/T less.
     """
-    missing = [key for key in ("source_na", "held_v") if key not in figures]
+    missing = [key for key in ("source_na", "held_v") if key not in printed]
     if missing:
         raise BenchError(f"model_charge printed no {', '.join(missing)}")
     parameters = fit.parameters(vdd, temp)
     r_h, _ = strings(parameters, code)
-    static = parameters["i_r_na"] * 1e-9 - figures["held_v"] / r_h
-    return (static - figures["source_na"] * 1e-9) * CHARGE_PERIOD * 1e15
+    static = parameters["i_r_na"] * 1e-9 - printed["held_v"] / r_h
+    return (static - printed["source_na"] * 1e-9) * CHARGE_PERIOD * 1e15
 
 
 def charge_request(fit, vdd, temp, code):
@@ -247,8 +247,8 @@ def charge_request(fit, vdd, temp, code):
 def add_charge(corner, fit, vdd, temp, code, shared=False):
     """Run the charge bench at a point and take its charge into the fit."""
     request = charge_request(fit, vdd, temp, code)
-    figures = corner.shared_runs([request])[0] if shared else corner.run(*request)[1]
-    charge = vref_charge(fit, vdd, temp, code, figures)
+    printed = corner.shared_runs([request])[0] if shared else corner.run(*request)[1]
+    charge = vref_charge(fit, vdd, temp, code, printed)
     fit.add_charge(vdd, temp, charge)
     return charge
 
@@ -368,7 +368,7 @@ def curves(fit):
                  for trial in range(CODES)],
         "temperature": [[vdd, temp, fit.frequency(vdd, temp, code) / 1e6]
                         for vdd in (1.62, REFERENCE_VDD, 1.98) for temp in range(0, 71, 5)],
-        "grid": [[vdd, temp, code, figures] for vdd, temp, code, figures in fit.runs],
+        "grid": [[vdd, temp, code, values] for vdd, temp, code, values in fit.runs],
     }
 
 
