@@ -542,8 +542,16 @@ less the source's mean current over one rotation cycle. Both currents are
 means over the three pairs, so a pair's mismatch does not enter q. The
 model bench runs it at 1.8 V and 27 °C, and the trimmed bench also at its
 point. The 0.05 % above used the held-against-rotating charge of the
-``vref_charge`` deck at the point. The trimmed bench has not yet been run
-whole with ``model_charge``.
+``vref_charge`` deck at the point, and the trimmed bench has not been run
+whole at ss_cold with ``model_charge``.
+
+The trimmed bench at ff_hot, 1.62 V and 0 °C with ``model_charge`` (commit
+48f6b0d) searched code 2, with 0.488 fC at 1.8 V and 27 °C and 0.345 fC
+at the point, and gave 3.9598 MHz by the model against 4.0065 MHz from the
+loop, read while it settles as in 8.1 (lock time 46.0 µs in that run). The
+miss there is 1.17 %. The same run's loop at 1.8 V and 27 °C, code 2, gave
+3.9833 MHz against 3.9792 MHz by the model, 0.10 %. The bench took 23.3
+CPU-minutes.
 
 8.3 Amplifier slips hidden by the chopper
 -----------------------------------------
