@@ -488,10 +488,102 @@ of the two mean currents over one rotation cycle. At tt the charge is 0.35
 to 0.68 fC (development run of the extracted core), and a window of two
 rotation cycles gave the same to 0.03 fC.
 
-8. Search logic and its flow
+8. Model
+========
+
+8.1 Loop read before it settles at ff_hot, 0 °C, 1.62 V
+-------------------------------------------------------
+
+The trimmed bench at ff_hot, 1.62 V and 0 °C (code 1, extracted core)
+read 4.0704 MHz against 3.9976 MHz by the fitted model without the VREF
+charge, a miss of 1.79 %. The lock bench run for 60 µs at the same point
+and code gave a lock time of 47.7 µs, and its modulation-cycle means
+were still falling at the end.
+
+The table below gives those means.
+
+==========  ==========
+Middle      Mean
+==========  ==========
+30.6 µs     5.1393 MHz
+38.3 µs     4.3993 MHz
+46.8 µs     4.1198 MHz
+49.7 µs     4.0727 MHz
+52.6 µs     4.0505 MHz
+55.6 µs     4.0263 MHz
+==========  ==========
+
+The acquisition overshoots from the ring's floor to 5.14 MHz and then
+settles slowly at that corner, where the ring's gain is lowest. The
+trimmed bench reads its loop over 46 to 55 µs, so it reads that tail and
+not the locked frequency, which the last means put near 4.0 MHz. The
+miss is in the loop's reading, not in the model, and the same reading
+sets ``f_trimmed`` and ``trim_spread`` there. A loop run that is settled
+when it is read (a longer run at the slow corner, or an acquisition with
+less overshoot) is needed, and ``model_agreement`` stays open at that
+point.
+
+8.2 Charge taken from VREF by the pair rotation
+-----------------------------------------------
+
+At ss_cold, 1.62 V and 0 °C (code 61, extracted core) the model without
+the VREF charge read 3.9984 MHz against 4.0304 MHz from the loop, 0.79 %
+low. Settled loops at tt read high in the same way (4.026 MHz from the lock
+bench at code 22 against 4.016 MHz by the model). The ``vref_charge`` deck
+with VREF held at the lock level of that point (0.602 V, I_R·R_H at code
+61) in place of 0.47 V gave 0.734 fC per converter period. With that
+charge the model gives 4.0324 MHz there, 0.05 % from the loop.
+
+The model now carries the charge q. It lowers VREF by q·R_H/T, so the
+locked frequency solves A/f = R_D − (q·R_H/(n·I_R))·f. Bench
+``model_charge`` holds VREF at I_R·R_H of the searched code with the pairs
+rotating, and q is T times the static I_R − V_REF/R_H of ``core_values``
+less the source's mean current over one rotation cycle. Both currents are
+means over the three pairs, so a pair's mismatch does not enter q. The
+model bench runs it at 1.8 V and 27 °C, and the trimmed bench also at its
+point. The 0.05 % above used the held-against-rotating charge of the
+``vref_charge`` deck at the point, and the trimmed bench has not been run
+whole at ss_cold with ``model_charge``.
+
+The trimmed bench at ff_hot, 1.62 V and 0 °C with ``model_charge`` (commit
+48f6b0d) searched code 2, with 0.488 fC at 1.8 V and 27 °C and 0.345 fC
+at the point, and gave 3.9598 MHz by the model against 4.0065 MHz from the
+loop, read while it settles as in 8.1 (lock time 46.0 µs in that run). The
+miss there is 1.17 %. The same run's loop at 1.8 V and 27 °C, code 2, gave
+3.9833 MHz against 3.9792 MHz by the model, 0.10 %. The bench took 23.3
+CPU-minutes.
+
+8.3 Amplifier slips hidden by the chopper
+-----------------------------------------
+
+Two slips in stage 2 of the amplifier moved the offset of ``core_values``
+at tt from 0.006 mV to 0.207 mV (one of the three drive units left out)
+and to −0.197 mV (the drive units at L = 4 µm), 0.1 % of frequency. The
+balance of the first stage reaches the input at about 0.07 mV per mV, and
+the chopper cancels the rest. Neither is a useful planted fault. A load
+chopper switch on the wrong phase gives 102 mV at tt, and is the planted
+fault ``fault_circuit_model``.
+
+8.4 Charge run without the divider
+----------------------------------
+
+The model bench listed the reference, the core and the amplifier, and
+ngspice stopped on the charge deck with an unknown subcircuit, because
+only listed blocks reach the netlist. The bench now lists the divider.
+
+8.5 Trimmed points past their time limit
+----------------------------------------
+
+Two single-point runs of the trimmed bench (ff_hot and ss_cold at 1.62 V
+and 0 °C) ran past the bench's 20 minutes of wall time with 15.5 and 16.0
+CPU-minutes each, while four other jobs shared the machine. Their point
+loop runs had finished and gave the figures of 8.1 and 8.2. The limit is
+now 30 minutes.
+
+9. Search logic and its flow
 ============================
 
-8.1 Unknown read on a concatenation
+9.1 Unknown read on a concatenation
 -----------------------------------
 
 In Icarus, ``$isunknown({code, done})`` read true twice in one time step as
@@ -499,21 +591,21 @@ code_select fell, while each output alone read known in the same block.
 The reset test counted two false unknown samples. It now tests each output
 alone.
 
-8.2 Code-pin check sampled too early
+9.2 Code-pin check sampled too early
 ------------------------------------
 
 The logic bench checked the code-pin mode in the same time step as
 code_select rose, before done had followed, which gave one false failure.
 The check now waits 1 ns after each change of code_select.
 
-8.3 Settle wait timed from the wrong event
+9.3 Settle wait timed from the wrong event
 ------------------------------------------
 
 The logic bench timed the settle wait from the last change of the code,
 which read 8 periods wherever the neighbour recount kept the same code.
 It is now timed from each trial's start pulse.
 
-8.4 Window tolerance at 2 MHz
+9.4 Window tolerance at 2 MHz
 -----------------------------
 
 A fixed tolerance of ±0.01 reference periods on the count window failed
@@ -521,13 +613,13 @@ on the synchroniser's sampling at 2 MHz, where one clock cycle is 0.016
 periods. The tolerance is now three clock cycles at the present
 frequency.
 
-8.5 Unparsed closing line of vvp
+9.5 Unparsed closing line of vvp
 --------------------------------
 
 vvp's "$finish called at" line was not parsed and the logic bench failed,
 as it should on an unparsed line. The bench ends with ``$finish(0)``.
 
-8.6 Ring frequency taken from the wrong corner
+9.6 Ring frequency taken from the wrong corner
 ----------------------------------------------
 
 The ring's highest frequency is not at ff_hot (7.59 MHz) but at ss_cold
@@ -536,7 +628,7 @@ the oscillator bench. Timing the logic at ff_hot's figure would have left
 it under-constrained. The SDC times the clock at 20 MHz, above every
 corner.
 
-8.7 Slowest Liberty view
+9.7 Slowest Liberty view
 ------------------------
 
 The first pick for the slow corner was ss_100C_1v60, but at 1.60 V the
@@ -544,11 +636,11 @@ kit's cells are slower cold (inv_2 0.034 ns against 0.027 ns at the first
 table point, dfrtp_1 0.594 ns against 0.572 ns). The slow corner is
 ss_n40C_1v60.
 
-9. Line transient
-=================
+10. Line transient
+==================
 
-9.1 Loose tolerances in the line bench
---------------------------------------
+10.1 Loose tolerances in the line bench
+---------------------------------------
 
 To halve its cost, the line bench was run at 10 fC with time steps of at
 most 10 ns in place of the lock bench's 1 fC and 3 ns. At tt the loop then
@@ -557,8 +649,8 @@ the lock bench's tolerances, and it wandered by 2 % after the return, so
 the bench found no settling. The line bench runs at the lock bench's
 tolerances and costs about 27 CPU-minutes at tt.
 
-9.2 Zero-volt sense sources in the supply
------------------------------------------
+10.2 Zero-volt sense sources in the supply
+------------------------------------------
 
 The record of power by block first sensed each block's supply current
 with a 0 V source between VDD and the block. A 4 µs run then took over

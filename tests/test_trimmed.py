@@ -54,18 +54,6 @@ def test_equation_refuses_negative_resistance():
         trimmed.equation({"r_h_mohm": 1.0, "r_g_mohm": 0.6, "m_ratio": 2.0, "c_pf": 1.0, "i_r_na": 200.0, "offset_mv": 0.0})
 
 
-@pytest.mark.parametrize("scale, expected", [(1.0, 31), (1.2, 15), (0.8, 57)])
-def test_pick_code_nearest_target(scale, expected):
-    # R_EFF runs from 0.69 to 1.311 of nominal over the codes, nominal at code 31
-    r_h = (1.587 * scale, 3.016 * scale)
-    r_g = (0.4485 * scale, 0.8522 * scale)
-    corner = StringCorner(r_h[0], r_h[1], r_g[0], r_g[1])
-    code = trimmed.pick_code(corner)
-    frequencies = {c: trimmed.equation(corner.run("", 0, 0, {"code": c})[1]) for c in range(64)}
-    best = min(frequencies, key=lambda c: abs(frequencies[c] - 4.0e6))
-    assert code == best == expected
-
-
 def test_higher_code_gives_lower_frequency():
     corner = StringCorner(1.587, 3.016, 0.4485, 0.8522)
     low = trimmed.equation(corner.run("", 0, 0, {"code": 10})[1])
@@ -155,3 +143,25 @@ def test_failed_reference_run_is_run_again(tmp_path, locked):
     second = LoopCorner(tmp_path / "second", "* cells\n", HEADER)
     assert trimmed.shared_loop_frequency(second, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
     assert len(second.loops) == 1
+
+
+def test_block_runs_shared_by_points(tmp_path):
+    requests = [("core_values.sp", 1.8, 27.0, {"code": code}) for code in (0, 63)]
+    first = LoopCorner(tmp_path / "tt_temp_0_vdd_1.62", "* cells\n", HEADER)
+    second = LoopCorner(tmp_path / "tt_temp_70_vdd_1.98", "* cells\n",
+                        HEADER.replace("temp=0 vdd=1.62", "temp=70 vdd=1.98"))
+    assert first.shared_runs(requests) == [{}, {}]
+    assert second.shared_runs(requests) == [{}, {}]
+    assert len(first.loops) == 2 and second.loops == []
+
+
+def test_busy_run_left_to_its_maker(tmp_path):
+    import fcntl
+    corner = LoopCorner(tmp_path / "point", "* cells\n", HEADER)
+    key = corner.key("core_values.sp", 1.8, 27.0, {"code": 0})
+    folder = tmp_path / f"shared_{key}"
+    folder.mkdir()
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        assert corner.shared("core_values.sp", 1.8, 27.0, {"code": 0}, lambda path: {}, wait=False) is None
+    assert corner.loops == []

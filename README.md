@@ -113,6 +113,71 @@ the generic-poly strips, which Magic does not extract, and every bench of
 
 ![Drawn core](doc/core_layout.png)
 
+### 1.5 Model
+
+The Python model `taflo/model.py` gives the locked frequency against
+supply, temperature and code. The loop locks where the converter's mean
+output equals VREF less the op-amp's input offset V_OS, so the model is the
+design equation f = n·M/(2·C·(R_H − M·R_G − V_OS/I_R)) with its parameters
+fitted at each corner. R_H and R_G are straight lines in the code between
+codes 0 and 63, each end quadratic in temperature. The mirror ratio M, the
+offset, I_R and C are each a surface in supply and temperature with a
+constant, a supply term, a linear and a square temperature term and a
+cross term. The pair rotation takes a charge q from VREF each converter
+period, which lowers VREF by q·R_H/T and raises the frequency by about
+1.2 % per fC, so the locked frequency solves
+A/f = R_D − (q·R_H/(n·I_R))·f with A = n·M/(2·C) and R_D the effective
+resistance above. The converter's charge error is a term of the equation
+too, and is zero until a block bench gives it.
+
+The fit takes the core's block bench `core_values` through the corner's
+models and cells at the six points below. Both codes see all three
+temperatures, and the five supply and temperature points include the four
+ends of the range, so the model returns the block values there.
+
+| Supply (V) | Temperature (°C) | Code |
+|---|---|---|
+| 1.80 | 27 | 0 and 63 |
+| 1.62 | 0 | 0 |
+| 1.98 | 70 | 0 |
+| 1.98 | 0 | 63 |
+| 1.62 | 70 | 63 |
+
+Bench `model_charge` then holds VREF at I_R·R_H of the searched code with
+the divider rotating the pairs at 4 MHz, and q is the converter period
+times the static I_R − V_REF/R_H of `core_values` less the source's mean
+current over one rotation cycle. The model bench runs it at 1.8 V and
+27 °C and holds q there at every supply and temperature. The trimmed bench
+runs it at its point as well.
+
+The search of the start-up logic runs on the fitted model at 1.8 V and
+27 °C. It counts VCO cycles over four reference periods, searches the six
+bits from the MSB and keeps the nearer of the two codes that bracket the
+target. The command bench `model` prints the figures below, and the trimmed
+bench takes its code from the same search and compares the model with the
+loop at each point.
+
+| Figure | Meaning |
+|---|---|
+| `search_mhz`, `search_code` | model frequency at the code the search keeps, and that code |
+| `f_code0_mhz`, `f_code63_mhz` | model frequency at the ends of the code range, 1.8 V and 27 °C |
+| `m_ratio`, `m_supply_pct` | mirror ratio, and its change from 1.62 to 1.98 V at 27 °C |
+| `k_ratio` | M·R_G/R_H at the searched code |
+| `tc_h_ppm`, `tc_g_ppm` | first-order temperature coefficients of R_H and R_G at 27 °C |
+| `offset_mv`, `offset_largest_mv` | op-amp input offset at 1.8 V and 27 °C, and the largest over the range ends |
+| `c_pf`, `i_r_na` | converter capacitor and reference branch current |
+| `drift_lowest_pct`, `drift_highest_pct` | model frequency at the range ends against 1.8 V and 27 °C, at the searched code |
+| `vref_charge_fc` | charge taken from VREF per converter period at 1.8 V and 27 °C |
+
+The model bench at the three corners gave the figures below (development
+run of commit 1728148 by `make model_records`, extracted core, model).
+
+| Corner | search_code | search_mhz | vref_charge_fc | drift at the range ends (%) |
+|---|---|---|---|---|
+| tt | 23 | 3.9990 | 0.567 | −0.31 to −0.11 |
+| ss_cold | 62 | 4.0071 | 0.482 | −0.43 to +0.05 |
+| ff_hot | 2 | 3.9792 | 0.488 | −0.41 to −0.04 |
+
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
@@ -234,6 +299,10 @@ make targets, listed below.
 | `end_mismatch` | the trimmed loop at ss_cold and ff_hot on five seeds |
 | `ripple` | the lock bench's ripple at ss_cold, the fastest loop, at its trim code 62, on five seeds |
 | `picture` | `doc/core_layout.png` from the drawn core |
+| `model_code` | model frequency against code at 1.8 V and 27 °C at the three corners, into `doc/records/model_code.csv` |
+| `model_temperature` | model frequency against temperature at 1.62, 1.8 and 1.98 V at the searched code, three corners, into `doc/records/model_temperature.csv` |
+| `model_search` | the model's search at the three corners, the ten transistor and passive corners and five mismatch samples at tt, into `doc/records/model_search.csv` |
+| `model_records` | the three model records above, each corner run once |
 
 The records below come from development runs of commit 6787223 with the
 core extracted. The ripple record at ss_cold and code 62 gave 0.87 to
@@ -251,6 +320,13 @@ Every seed lies within 0.8 % of 4.000 MHz. At ff_hot one seed drifts by
 −1.001 % from its own loop run at 1.8 V and 27 °C, just outside the
 ±0.99 % of `trim_spread`, which CI judges without mismatch.
 
+The model records in `doc/records` come from one run of
+`tools/model_records.py code temperature search` on commit 1728148 with
+the core extracted, and are model figures. The search kept codes 2 to 62
+over the three corners and the ten transistor and passive corners, at
+3.9792 to 4.0247 MHz, and codes 20 to 25 on five mismatch samples at tt,
+at 3.9822 to 4.0128 MHz. No run failed. The records run took 4,005 CPU-seconds.
+
 ## 4. Open items
 
 The run's list of open items is `signoff/pending`, which `make test` prints
@@ -259,16 +335,18 @@ specification that are not built yet. These are listed below.
 
 | Part | State |
 |---|---|
-| model | Python model of frequency error against supply, temperature and code, with its search, not built |
 | search logic | SystemVerilog start-up search with its bench and reset test, not built |
 | flow | stock OpenROAD flow of the search logic, not built |
-| planted faults | the circuit fault that moves a figure of the model, and the logic fault, not built |
+| planted faults | the logic fault, not built |
 | line transient | bench of a 100 mV supply step after lock, not built |
 | CI time | the whole sign-off is over its budget of 150 CPU-minutes |
 
 The planted faults that are built are `fault_circuit`, a TRANSFER decode
 of S1 in place of S2 in the divider, which `divider_gap` catches, and
 `fault_layout`, the R_H bypass switch stack drawn with its taps in reverse
-order, which LVS of `signoff/core.toml` catches. Design failures met so
+order, which LVS of `signoff/core.toml` catches, and `fault_circuit_model`,
+a load chopper switch of the amplifier on the wrong phase, which
+`model_offset` on the model bench catches (120 to 131 mV against 0.4 mV at
+the three corners, development run with the patch applied). Design failures met so
 far, with cause and fix, are in `doc/failures.rst`. The project's table of
 the design review is `doc/design_review.rst`.
