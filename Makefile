@@ -10,7 +10,7 @@ CORNER    ?= tt
 
 BENCHES := lock step amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference logic line
 
-.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records $(BENCHES)
+.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records power noise plots $(BENCHES)
 
 all: test
 
@@ -94,3 +94,11 @@ test: unit extracted
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Datasheet records outside CI
+power noise:
+	$(SIGNOFF) sim runs/records.toml $@ --corner tt
+
+# Datasheet curves from the records, Matplotlib needed
+plots:
+	$(PYTHON) tools/datasheet_plots.py plots

@@ -165,7 +165,25 @@ The oscillator's share includes the 20 fF load on OUT.
 7. Line transient
 =================
 
-@LINE@
+A supply step changes the ring's swing at once, and its frequency goes as
+its current over its swing, so the frequency jumps until the loop brings
+it back at its own bandwidth. Bench ``line`` locks the loop from EN at
+code 22, steps the supply by 100 mV in 1 µs at 42 µs, toward the middle
+of the range (down at tt and ff_hot, up at ss_cold), and back at 67 µs.
+It reads the peak error of modulation-cycle means against the level
+before the step, and the time until they stay within 1 % of it, the worse
+of the step and the return. The results are listed below (@LINERUN@).
+
+======== ============== ============== ================== ====================
+Corner   Supply (V)     Peak error (%) Error on return (%) Back within 1 % (µs)
+======== ============== ============== ================== ====================
+@LINEROWS@
+======== ============== ============== ================== ====================
+
+The stretch row ``line_stretch`` asks for 1 % and is missed at every
+corner. A ring current that follows the supply would cancel most of the
+jump, but it would move most of the ring's current off CTRL and change
+the loop gain that the lock and step rows hold, so it was not taken.
 
 8. Period jitter
 ================

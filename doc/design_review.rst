@@ -73,8 +73,11 @@ marked as later belongs to a part that is not built yet and is listed in
      - Likely blocks model agreement
      - The model's prediction at a point uses block benches at that point's
        supply and temperature.
-     - Row ``model_agreement`` from bench ``trimmed``, which runs the core's
-       block bench at the point. The fitted model is later.
+     - Row ``model_agreement`` from bench ``trimmed``, which compares the
+       model fitted at six supply and temperature points of the core's
+       block bench, with the charge that the rotation takes from VREF
+       measured at the point, against the loop. Still missed at ff_hot,
+       0 °C, 1.62 V (``signoff/pending``).
    * - 6
      - The transistor corner moves the poly width and so k, which brings back
        a first-order temperature coefficient with narrow strips.
@@ -88,8 +91,8 @@ marked as later belongs to a part that is not built yet and is listed in
        strips, R_BASE and k set from all ten corner combinations.
      - ``f_trimmed`` at ss_cold and ff_hot. The ten combinations were run
        once on the core's block bench while it was designed (ff with high
-       passives needs code 0.65, ss with low passives code 61.5). The trim
-       search row is later.
+       passives needs code 0.65, ss with low passives code 61.5). Row
+       ``trim_search`` from bench ``model`` at every corner.
    * - 8
      - The loop gain moves 0.5 to 2.3 times, and the step was tested at one
        code.
@@ -193,9 +196,15 @@ outcome in this project.
      - A supply step from 1.80 to 1.70 V in 1 µs raises the frequency by
        about 5 % for about 15 µs.
      - Degrades the clock during supply steps
-     - Not built. A line-transient bench with a stretch row comes with the
-       datasheet.
-     - None yet. Listed in ``signoff/pending`` (``line_transient``).
+     - Measured at every corner and stated in the datasheet. No cheap
+       change was taken: a ring current that follows the supply would
+       move most of the ring's current off CTRL and change the loop gain
+       that the step and lock rows hold.
+     - Bench ``line`` at every corner (stretch row ``line_stretch``, 1 %),
+       100 mV in 1 µs toward the middle of the supply range and back,
+       42 µs after EN. Development runs of the extracted core gave 3.36 %
+       at tt, 3.23 % at ss_cold and 2.96 % at ff_hot, back within 1 % in
+       12 to 21 µs. The stretch row is missed.
 
 4. Review of the mismatch cancellation
 ======================================

@@ -114,12 +114,14 @@ def loop_curve(name, title):
     save(fig, name)
 
 
-def corner_curve(name, x, xlabel, title):
+def corner_curve(name, x, xlabel, title, supply=None):
     """Frequency against x at each corner, from a model record."""
     columns = read_record(name)
     fig, axes = figure(title, xlabel, "frequency (MHz)")
     for corner in CORNERS:
-        chosen = columns["corner"] == corner
+        chosen = (columns["corner"] == corner) & (columns["status"] == "ok")
+        if supply is not None:
+            chosen &= np.isclose(columns["vdd_v"], supply)
         if chosen.any():
             order = np.argsort(columns[x][chosen])
             axes.plot(columns[x][chosen][order], columns["f_mhz"][chosen][order],
@@ -132,8 +134,9 @@ def plots():
     loop_curve("lock", "Lock from enable, tt, code 22")
     loop_curve("step", "Code step of four and return, tt, code 30")
     loop_curve("line", "Supply step of 100 mV in 1 µs, tt")
-    corner_curve("frequency_code", "code", "code", "Frequency against code, 1.8 V, 27 °C")
-    corner_curve("frequency_temperature", "temp", "temperature (°C)", "Frequency against temperature at the trim code")
+    corner_curve("model_code", "code", "code", "Frequency against code, 1.8 V, 27 °C, model")
+    corner_curve("model_temperature", "temp_c", "temperature (°C)",
+                 "Frequency against temperature, 1.8 V, searched code, model", supply=1.8)
 
 
 def main(argv):

@@ -178,6 +178,61 @@ run of commit 1728148 by `make model_records`, extracted core, model).
 | ss_cold | 62 | 4.0071 | 0.482 | −0.43 to +0.05 |
 | ff_hot | 2 | 3.9792 | 0.488 | −0.41 to −0.04 |
 
+### 1.6 Search logic
+
+The start-up search is synthesisable SystemVerilog in `rtl/`, one module
+a file, with the top module `taflo_search`. It runs on the macro's own
+clock and drives the code pins. Its ports are listed below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clock | in | 1 | VCO clock from OUT, 4 MHz nominal, up to about 12 MHz |
+| reference | in | 1 | 32.768 kHz reference, asynchronous to clock |
+| reset_n | in | 1 | asynchronous reset, active low, release synchronised |
+| code_select | in | 1 | high drives code from code_pins in place of the search |
+| code_pins | in | 6 | code in code-pin mode |
+| code | out | 6 | trim code to CODE5..CODE0, 32 during reset |
+| done | out | 1 | search finished and code held |
+
+At each trial code the search waits two reference periods for the loop to
+settle and then counts VCO cycles over four. A bit is kept where 32 times
+the count is at least 15625 (4.000 MHz), and after the six bits the code
+and the code plus one are counted again and the nearer kept. At code 63
+it stops after the six bits. Once done it holds the code and gates its
+clock with a latch-based clock gate. The reference and code_select pass
+two-flop synchronisers, and the counter saturates at 2047. The timing is
+given below in reference periods of 30.52 µs.
+
+| Step | Reference periods | Time |
+|---|---|---|
+| settle wait at each trial code | 2 | 61.04 µs |
+| count window | 4 | 122.07 µs (488.28 cycles at 4 MHz) |
+| one trial | 6 | 183.1 µs |
+| first reference edge after reset release | 0 to 1 | 0 to 30.5 µs |
+| whole search, 6 binary and 2 neighbour trials | 48 to 49 | 1.465 to 1.495 ms |
+| search ending at code 63 | 36 to 37 | 1.099 to 1.129 ms |
+
+With code_select high, code follows code_pins, done stays low and the
+search waits at its start. When code_select falls the search starts.
+Raising code_select after done switches the code to code_pins and lowers
+done at once, and lowering it again restores the held code and done.
+
+The bench `logic` makes 33 dies from the model's design equation with the
+core's block values of the three corners, spread over and beyond them (24
+within the trim range, 9 beyond it, two of them held at the ring's limits),
+and runs the RTL in Icarus against a behavioural VCO that follows each
+die's frequency table. It checks each die's code against the model's
+search at both extremes of the count's phase and the frequency at that
+code against ±1 %, and it counts every X or Z on an output from reset to
+the end of the search. The bench `flow` takes the RTL through the kit's
+stock OpenROAD flow on sky130hd at the slow (ss, 1.60 V, −40 °C) and fast
+(ff, 1.95 V, −40 °C) cell corners with a 5 % derate, the VCO clock timed
+at 20 MHz, above the ring's highest frequency at every corner (11.05 MHz
+at ss_cold). In a development run it gave 461 cells, 4,479 µm² of cell
+area with taps on a die of 100.6 µm square, a worst setup slack of
+38.54 ns, a worst hold slack of 0.141 ns and no routing, GDS DRC or
+antenna violation, in 7.3 CPU-minutes (`doc/search_flow.rst`).
+
 ## 2. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
@@ -266,8 +321,10 @@ ss_cold and code 2 that did not finish.
 
 ### 3.1 Tools
 
-Taflo needs ngspice, Magic, netgen, Python 3 with NumPy, pytest and the
-KLayout module, GNU make and the SKY130 kit under `$PDK_ROOT`. Its
+Taflo needs ngspice, Magic, netgen, Icarus Verilog, Yosys, the
+OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and
+the KLayout module, GNU make and the SKY130 kit under `$PDK_ROOT`. The
+datasheet's plots also need Matplotlib, which CI does not use. Its
 sign-off is the machine's `signoff` command, which the project does not
 write or wrap. Only a run that ends in SIGNOFF PASS is signed off. Rows
 that are not met yet are listed in `signoff/pending`, and a run whose
@@ -303,9 +360,14 @@ make targets, listed below.
 | `model_temperature` | model frequency against temperature at 1.62, 1.8 and 1.98 V at the searched code, three corners, into `doc/records/model_temperature.csv` |
 | `model_search` | the model's search at the three corners, the ten transistor and passive corners and five mismatch samples at tt, into `doc/records/model_search.csv` |
 | `model_records` | the three model records above, each corner run once |
+| `power` | supply power of each block after lock at tt (`runs/records.toml`) |
+| `noise` | noise of the ring's current bias referred to CTRL, and the period jitter estimate, at tt (`runs/records.toml`) |
+| `plots` | the datasheet's curves in `doc/plots/` from `doc/records/` |
+| `flow_picture` | `doc/search_layout.png` from a flow run of its own |
 
-The records below come from development runs of commit 6787223 with the
-core extracted. The ripple record at ss_cold and code 62 gave 0.87 to
+The records below come from development runs with the core extracted,
+made before commit 54cef5c on a commit that is not in this history, and
+were not repeated. The ripple record at ss_cold and code 62 gave 0.87 to
 1.21 % on five seeds and 1.01 % with no mismatch, against the stretch
 budget of 0.5 %. The closed-loop record of the end corners under
 mismatch (`end_mismatch`) ran the trimmed bench on five seeds at the
