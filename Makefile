@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 CONFIG    := signoff/taflo.toml
 CORNER    ?= tt
 
-BENCHES := lock step amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference logic line
+BENCHES := lock step amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference logic
 
-.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records power noise plots $(BENCHES)
+.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records power noise line plots $(BENCHES)
 
 all: test
 
@@ -98,6 +98,14 @@ test: unit extracted
 # Datasheet records outside CI
 power noise:
 	$(SIGNOFF) sim runs/records.toml $@ --corner tt
+
+# Line transient at each corner, each in its own run folder
+line:
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim runs/records.toml line --corner $$corner --out build/records/line_$$corner || status=1; \
+	done; \
+	exit $$status
 
 # Datasheet curves from the records, Matplotlib needed
 plots:

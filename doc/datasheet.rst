@@ -137,7 +137,29 @@ code and done, because the gated clock no longer samples code_select.
 5. Curves
 =========
 
-@CURVES@
+The curves below are drawn by ``tools/datasheet_plots.py`` from the
+records in ``doc/records/``, which name the run that made them. The
+frequency against code and against temperature come from the model
+fitted to the extracted core's block runs at each corner, with the code
+that the model's search keeps at 1.8 V and 27 °C (23 at tt, 62 at
+ss_cold, 2 at ff_hot). The lock transient, the step response and the
+line transient are running means over one modulation cycle (12 VCO
+cycles) from the loop on transistors with the core extracted.
+
+.. image:: plots/model_code.png
+   :width: 480
+
+.. image:: plots/model_temperature.png
+   :width: 480
+
+.. image:: plots/lock.png
+   :width: 480
+
+.. image:: plots/step.png
+   :width: 480
+
+.. image:: plots/line.png
+   :width: 480
 
 6. Power by block
 =================
@@ -213,7 +235,24 @@ period jitter against the 250 ns period          0.10 %
 9. Layout
 =========
 
-@LAYOUT@
+The analog core is drawn by ``layout/core.py``, a klayout.db script, and
+checked by ``signoff/core.toml`` with the kit's KLayout deck, Magic and
+netgen (zero DRC errors, LVS match). It holds the mirror units in common
+centroid with dummies, both trimmed strings as interleaved strip arrays
+with dummy strips, the switches and code inverters, and C and C_H as MIM.
+Its area is 146,380 µm² (``core.area_um2``). The reference, amplifier,
+oscillator and divider are not drawn and are simulated as schematics with
+estimated wire loads.
+
+.. image:: core_layout.png
+   :width: 480
+
+The search logic is routed by the stock OpenROAD flow on sky130hd
+(``doc/search_flow.rst``) to 461 cells with 4,479 µm² of cell area, taps
+included, on a die of 100.6 µm square.
+
+.. image:: search_layout.png
+   :width: 320
 
 10. Open items
 ==============

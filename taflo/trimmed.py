@@ -16,6 +16,10 @@ at 1.8 V and 27 C are the same for every point of a corner, and for both
 temperatures of a mismatch sample, so the first point to need each runs
 it beside the point folders and the others read its result.
 
+The charge that the pair rotation takes from VREF enters the model from
+its one charge run at 1.8 V and 27 C. Charge runs at each point took
+about 15 minutes each in a clean-clone run, so the points make none.
+
 The design equation (equation, values_at) stays for the reach bench,
 which solves for a real code from two block runs.
 """
@@ -83,7 +87,7 @@ def main():
         corner = Corner(os.environ)
         fit = model.searched_fit(corner, shared=True)
         code, searched = fit.search()
-        charge = model.add_charge(corner, fit, corner.vdd, corner.temp, code)
+        charge = fit.parameters(corner.vdd, corner.temp)["vref_charge_fc"]
         predicted = fit.frequency(corner.vdd, corner.temp, code)
         frequency = loop_frequency(corner, code, corner.vdd, corner.temp)
         reference = shared_loop_frequency(corner, code, REFERENCE_VDD, REFERENCE_TEMP)

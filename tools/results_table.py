@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Print the README's table of results from spec/values.csv.
 
-    python3 tools/results_table.py [spec/values.csv]
+    python3 tools/results_table.py [--rst] [spec/values.csv]
 
 Rows follow the order of signoff/taflo.limits.toml and then
 signoff/taflo.toml. Each cell lists the values of one corner, with the
@@ -11,7 +11,8 @@ supply, temperature or code of each point where a row has several. Columns
 are the corners of the limits file in its order. A corner that a row does
 not name reads "not run", and so do the corners other than the first
 (typical) of a mismatch row. A named corner with no value in the run
-reads "no figure".
+reads "no figure". With --rst the table is an reStructuredText list-table
+for the datasheet.
 """
 
 import csv
@@ -58,7 +59,26 @@ def label(rest):
     return " ".join(words)
 
 
+def print_markdown(corners, table):
+    print("| Row | Limit | " + " | ".join(corners) + " | From | Bench |")
+    print("|---|---|" + "---|" * len(corners) + "---|---|")
+    for cells in table:
+        print("| " + " | ".join(cells) + " |")
+
+
+def print_rst(corners, table):
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for cells in [["Row", "Limit", *corners, "From", "Bench"], *table]:
+        print(f"   * - {cells[0]}")
+        for cell in cells[1:]:
+            print(f"     - {cell}")
+
+
 def main(argv):
+    rst = "--rst" in argv
+    argv = [item for item in argv if item != "--rst"]
     path = argv[1] if len(argv) > 1 else "spec/values.csv"
     cells, sources = {}, {}
     with open(path) as table:
@@ -73,8 +93,7 @@ def main(argv):
             sources.setdefault(name, set()).add(record["netlist"])
 
     corners, rows = load()
-    print("| Row | Limit | " + " | ".join(corners) + " | From | Bench |")
-    print("|---|---|" + "---|" * len(corners) + "---|---|")
+    table = []
     for row in rows:
         name = row["name"]
         values = cells.get(name, {})
@@ -83,7 +102,8 @@ def main(argv):
                    for corner in corners]
         source = ", ".join(sorted(sources.get(name, []))) or "not run"
         bench = row.get("figure", "").partition(".")[0] or "none"
-        print(f"| {name} | {limit(row)} | " + " | ".join(columns) + f" | {source} | {bench} |")
+        table.append([name, limit(row), *columns, source, bench])
+    (print_rst if rst else print_markdown)(corners, table)
     return 0
 
 
