@@ -193,14 +193,19 @@ it back at its own bandwidth. Bench ``line`` locks the loop from EN at
 code 22, steps the supply by 100 mV in 1 µs at 42 µs, toward the middle
 of the range (down at tt and ff_hot, up at ss_cold), and back at 67 µs.
 It reads the peak error of modulation-cycle means against the level
-before the step, and the time until they stay within 1 % of it, the worse
-of the step and the return. The results are listed below (@LINERUN@).
+before the step, after the step and after the return, and the time until
+they stay within 1 % of it, the longer of the two. A run takes 17 to 28 CPU-minutes, so the
+bench runs outside CI (``make line``, ``runs/records.toml``). The results
+below come from development runs of the extracted core, one at each
+corner, with the deck as committed.
 
-======== ============== ============== ================== ====================
-Corner   Supply (V)     Peak error (%) Error on return (%) Back within 1 % (µs)
-======== ============== ============== ================== ====================
-@LINEROWS@
-======== ============== ============== ================== ====================
+======== ============== =============== ================= ====================
+Corner   Supply (V)     Step error (%)  Return error (%)  Back within 1 % (µs)
+======== ============== =============== ================= ====================
+tt       1.80 to 1.70   3.36            3.09              14.4
+ss_cold  1.62 to 1.72   3.23            3.06              12.4
+ff_hot   1.98 to 1.88   2.60            2.96              20.5
+======== ============== =============== ================= ====================
 
 The stretch row ``line_stretch`` asks for 1 % and is missed at every
 corner. A ring current that follows the supply would cancel most of the

@@ -200,11 +200,14 @@ outcome in this project.
        change was taken: a ring current that follows the supply would
        move most of the ring's current off CTRL and change the loop gain
        that the step and lock rows hold.
-     - Bench ``line`` at every corner (stretch row ``line_stretch``, 1 %),
-       100 mV in 1 µs toward the middle of the supply range and back,
-       42 µs after EN. Development runs of the extracted core gave 3.36 %
-       at tt, 3.23 % at ss_cold and 2.96 % at ff_hot, back within 1 % in
-       12 to 21 µs. The stretch row is missed.
+     - Bench ``line`` at every corner with the stretch row
+       ``line_stretch`` (1 %), in ``runs/records.toml`` and run by
+       ``make line`` outside CI, because a run takes 17 to 28
+       CPU-minutes. It steps the supply by 100 mV in 1 µs toward the
+       middle of the range and back, 42 µs after EN. Development runs of
+       the extracted core gave 3.36 % at tt, 3.23 % at ss_cold and 2.96 %
+       at ff_hot, back within 1 % in 12 to 21 µs. The stretch row is
+       missed.
 
 4. Review of the mismatch cancellation
 ======================================

@@ -657,3 +657,25 @@ with a 0 V source between VDD and the block. A 4 µs run then took over
 fourteen CPU-minutes where the same deck with 1 Ω sense resistors took
 40 s, and the 60 µs run passed signoff's 30 minutes. The deck senses with
 1 Ω resistors and reads their currents.
+
+10.3 Sign-off past CI's time
+----------------------------
+
+A clean-clone run of commit 90cf2df was stopped after 34 minutes, still
+in the trimmed bench. Each trimmed point ran a charge run of the model at
+its own supply and temperature, which took about 15 minutes in that run
+against about 1 minute at 1.8 V and 27 °C in a development run, before
+its loop run, and the three line runs (17 to 28 CPU-minutes each) and
+nine step runs were still to come, so the whole run would have passed
+CI's 120 minutes. The trimmed points take the VREF charge from the
+model's one charge run at 1.8 V and 27 °C, and the line transient runs
+outside CI (``make line``).
+
+The clean-clone run of commit 0572510 then showed where the trimmed bench
+spends its wall time. Signoff gives each point a worker, and each point
+ran its own loop and then waited for the loop at 1.8 V and 27 °C that
+its corner shares, so after each wave of eight points only the two or
+three shared runs worked while the other workers waited, and the step
+runs, which queue behind the trimmed points, started late. Each point now
+starts the shared run beside its own loop, so a wave takes one loop run
+in place of two.

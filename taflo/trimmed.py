@@ -24,6 +24,7 @@ The design equation (equation, values_at) stays for the reach bench,
 which solves for a real code from two block runs.
 """
 
+import concurrent.futures
 import os
 import sys
 
@@ -82,6 +83,19 @@ def shared_loop_frequency(corner, code, vdd, temp):
     return figures["f_mhz"] * 1e6
 
 
+def both_loops(corner, code):
+    """Loop frequency at the point and at 1.8 V and 27 C, run side by side.
+
+    Run the shared loop at 1.8 V and 27 C in a thread beside the point's
+    own, so that the points of a corner that wait on it wait no longer
+    than their own loop takes.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        shared = pool.submit(shared_loop_frequency, corner, code, REFERENCE_VDD, REFERENCE_TEMP)
+        frequency = loop_frequency(corner, code, corner.vdd, corner.temp)
+        return frequency, shared.result()
+
+
 def main():
     try:
         corner = Corner(os.environ)
@@ -89,8 +103,7 @@ def main():
         code, searched = fit.search()
         charge = fit.parameters(corner.vdd, corner.temp)["vref_charge_fc"]
         predicted = fit.frequency(corner.vdd, corner.temp, code)
-        frequency = loop_frequency(corner, code, corner.vdd, corner.temp)
-        reference = shared_loop_frequency(corner, code, REFERENCE_VDD, REFERENCE_TEMP)
+        frequency, reference = both_loops(corner, code)
     except (BenchError, OSError, ValueError, waveform.WaveformError, measure.MeasureError) as error:
         print(f"trimmed: {error}", file=sys.stderr)
         return 1

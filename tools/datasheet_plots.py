@@ -133,7 +133,7 @@ def corner_curve(name, x, xlabel, title, supply=None):
 def plots():
     loop_curve("lock", "Lock from enable, tt, code 22")
     loop_curve("step", "Code step of four and return, tt, code 30")
-    loop_curve("line", "Supply step of 100 mV in 1 µs, tt")
+    loop_curve("line", "Supply step of 100 mV in 1 µs and back, ff_hot, code 22")
     corner_curve("model_code", "code", "code", "Frequency against code, 1.8 V, 27 °C, model")
     corner_curve("model_temperature", "temp_c", "temperature (°C)",
                  "Frequency against temperature, 1.8 V, searched code, model", supply=1.8)

@@ -360,6 +360,7 @@ make targets, listed below.
 | `model_temperature` | model frequency against temperature at 1.62, 1.8 and 1.98 V at the searched code, three corners, into `doc/records/model_temperature.csv` |
 | `model_search` | the model's search at the three corners, the ten transistor and passive corners and five mismatch samples at tt, into `doc/records/model_search.csv` |
 | `model_records` | the three model records above, each corner run once |
+| `line` | supply step of 100 mV in 1 µs after lock and its return, at each corner, with the stretch row `line_stretch` (`runs/records.toml`) |
 | `power` | supply power of each block after lock at tt (`runs/records.toml`) |
 | `noise` | noise of the ring's current bias referred to CTRL, and the period jitter estimate, at tt (`runs/records.toml`) |
 | `plots` | the datasheet's curves in `doc/plots/` from `doc/records/` |
@@ -382,6 +383,15 @@ Every seed lies within 0.8 % of 4.000 MHz. At ff_hot one seed drifts by
 −1.001 % from its own loop run at 1.8 V and 27 °C, just outside the
 ±0.99 % of `trim_spread`, which CI judges without mismatch.
 
+The line transient gave a peak frequency error of 3.36 % at tt, 3.23 % at
+ss_cold and 2.96 % at ff_hot, back within 1 % in 14.4, 12.4 and 20.5 µs,
+against the stretch budget of 1 % (development runs of the extracted
+core, one a corner, `doc/datasheet.rst` section 7). The power record at
+tt gave 0.57 µW in the reference, 1.08 µW in the core, 0.48 µW in the
+amplifier, 2.52 µW in the oscillator and 1.46 µW in the divider, 6.11 µW
+in all, and the noise record a period jitter of about 249 ps rms, an
+estimate from `.noise` (`doc/datasheet.rst` sections 6 and 8).
+
 The model records in `doc/records` come from one run of
 `tools/model_records.py code temperature search` on commit 1728148 with
 the core extracted, and are model figures. The search kept codes 2 to 62
@@ -392,23 +402,19 @@ at 3.9822 to 4.0128 MHz. No run failed. The records run took 4,005 CPU-seconds.
 ## 4. Open items
 
 The run's list of open items is `signoff/pending`, which `make test` prints
-at its end. Beside the rows of section 2.2 it names the parts of the
-specification that are not built yet. These are listed below.
+at its end. Every part of the specification is built. The rows and items
+still open are those of section 2.2 and the CI time of section 2.3.
 
-| Part | State |
-|---|---|
-| search logic | SystemVerilog start-up search with its bench and reset test, not built |
-| flow | stock OpenROAD flow of the search logic, not built |
-| planted faults | the logic fault, not built |
-| line transient | bench of a 100 mV supply step after lock, not built |
-| CI time | the whole sign-off is over its budget of 150 CPU-minutes |
+The planted faults are listed below, each a `[[fault]]` entry whose patch
+says in its first lines that it is a deliberate test bug.
 
-The planted faults that are built are `fault_circuit`, a TRANSFER decode
-of S1 in place of S2 in the divider, which `divider_gap` catches, and
-`fault_layout`, the R_H bypass switch stack drawn with its taps in reverse
-order, which LVS of `signoff/core.toml` catches, and `fault_circuit_model`,
-a load chopper switch of the amplifier on the wrong phase, which
-`model_offset` on the model bench catches (120 to 131 mV against 0.4 mV at
-the three corners, development run with the patch applied). Design failures met so
-far, with cause and fix, are in `doc/failures.rst`. The project's table of
-the design review is `doc/design_review.rst`.
+| Fault | Slip | Caught by |
+|---|---|---|
+| `fault_circuit` | TRANSFER decoded from S1 in place of S2 in the divider | row `divider_gap` |
+| `fault_circuit_model` | the amplifier's load-chopper output switch of DRAIN_N on CHOP_B in place of CHOP | row `model_offset` of bench `model` |
+| `fault_logic` | the search keeps a bit where the count is below the target | row `logic_bench` |
+| `fault_layout` | the R_H bypass switch stack drawn with its taps in reverse order | LVS of `signoff/core.toml` |
+
+Design failures met so far, with cause and fix, are in `doc/failures.rst`.
+The project's table of the design review is `doc/design_review.rst`, and
+the datasheet of the macro is `doc/datasheet.rst`.
