@@ -235,12 +235,36 @@ antenna violation, in 7.3 CPU-minutes (`doc/search_flow.rst`).
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of
-commit abc412d beside the project's shared files, with an empty HOME and
-no other job on the machine, which ran `make test`. Every bench simulated
-the extracted core with the schematics of the other four blocks. No figure
-comes from a model. signoff labels its rows "on the schematic" because
-four of the five blocks are schematics.
+Two sources give the figures of this section. A run of `.ci/run` on a
+clean clone of commit 0572510 beside the project's shared files, with an
+empty HOME, was read from its run folders while it ran, before it ended.
+It gave the trimmed rows at tt and ss_cold and the model rows at every
+corner, which are listed in section 2.0. Commit b5a2948, which followed,
+changes only how the trimmed bench schedules its two loop runs, and a
+development run of one trimmed point (tt, 70 °C, 1.98 V) gave the same
+figures as that run to the last digit. The table of section 2.1 comes from
+an earlier clean-clone run (commit abc412d of a try whose commits are not
+in this history). Its work reached this history as uncommitted changes
+(commit 54cef5c), and the cells, layout, lock and step benches have not
+changed since, but that run was not repeated on this commit. In both, every bench simulated the extracted
+core with the schematics of the other four blocks, and signoff labels
+its rows "on the schematic" because four of the five blocks are
+schematics.
+
+### 2.0 Rows of the run of commit 0572510
+
+The rows that the run of commit 0572510 had reached are listed below. The
+trimmed codes are the model's search at 1.8 V and 27 °C. Figures of the
+model bench are model figures.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f_trimmed | 3.88 to 4.12 MHz | 3.979 to 3.984 (code 23) | 3.9995 to 4.016 (code 62) | not reached |
+| model_agreement | ≤ 0.5 % | 0.11 to 0.38 | 0.04 to 0.25 | not reached |
+| trim_spread | ±0.99 % | −0.45 to −0.34 | −0.51 to −0.09 | not reached |
+| trim_search | 3.96 to 4.04 MHz | 3.999 (code 23) | 4.007 (code 62) | 3.979 (code 2) |
+| model_offset | ≤ 0.4 mV | 0.0075 | 0.0081 | 0.0069 |
+| model_mirror_supply | ±0.13 % | 0.0004 | −0.0006 | 0.0050 |
 
 ### 2.1 Rows
 
@@ -280,42 +304,34 @@ fault caught, and `signoff/taflo.toml` ended in SIGNOFF OPEN, with
 
 ### 2.2 Rows not met
 
-One binding row is not met. `model_agreement` reaches 1.78 % at ff_hot,
-0 °C and 1.62 V, because the design equation stands in for the fitted
-model. `trim_search` and the five `logic_` rows have no bench yet. The
-stretch rows `power_stretch` and `ripple_stretch` are missed and gate
-nothing.
+`model_agreement` is not met at ff_hot, 0 °C and 1.62 V, where a
+development run gave 1.17 %: the trimmed bench reads the loop there while
+it still settles from its acquisition overshoot (`doc/failures.rst` 8.1).
+At tt and ss_cold the fitted model agrees with the loop within 0.38 %.
+The stretch rows `power_stretch` and `ripple_stretch` are missed and gate
+nothing, and the stretch row `line_stretch` of the line record is missed
+(2.96 to 3.36 %).
 
-The step rows are met at all nine points (overshoot 0.09 to 3.98 %,
-settling 15.4 to 35.2 µs). The run at ss_cold and code 2, the slowest,
-took 40 minutes here, and in the clean-clone run of commit 67afe6e it had
-not finished after 60 minutes, so the step bench now has 90 minutes
-(`doc/failures.rst` 6.10).
-
-Three changes came before the run of commit 67afe6e, whose other rows
-read the same as this run's at their least and greatest values. The R_H
-bypass switches are 2.1 µm wide, so that they cancel their R_G partners
-in R_EFF at every code and every trim step stays under 1 % of the range
-centre (largest 0.997 %, `doc/corners.rst` 6.2). Bench `vref_charge`
-reads the charge against the same run with the rotation held, where it
-read a quiet current that carried the FEED pairs' ramp coupled into VREF
-(`doc/failures.rst` 7.4).
-The step bench runs at a charge tolerance of 0.1 fC, because at 1 fC
-its levels at ff_hot wandered by 0.1 % against a band of 0.038 %
-(`doc/failures.rst` 6.10).
+In the earlier run of section 2.1 the step rows were met at all nine
+points (overshoot 0.09 to 3.98 %, settling 15.4 to 35.2 µs). The step run
+at ss_cold and code 2, the slowest, took 40 minutes there, and in another
+clean-clone run it had not finished after 60 minutes, so the step bench
+has 90 minutes (`doc/failures.rst` 6.10).
 
 ### 2.3 CI time
 
-The run's `make test` took 3,596 s of wall time on 8 cores and 408
-CPU-minutes of user plus system time (24,370 s and 83 s, from
+The earlier run of section 2.1 took 3,596 s of wall time on 8 cores and
+408 CPU-minutes of user plus system time (24,370 s and 83 s, from
 `/usr/bin/time`), over the budget of 150 CPU-minutes (open item
-`ci_time`). The loop costs about 5 CPU-seconds per µs of simulated time
-once locked on this machine, so the nine step runs (171 µs of loop each)
-and the trimmed bench's 24 loop runs of 55 µs take most of it. The
-attempts at the budget are recorded in `doc/failures.rst` (6.1, 6.5, 6.6,
-6.8, 6.9). The run of commit 67afe6e took 4,956 s and 556 CPU-minutes
-(33,248 s and 107 s), of which 60 minutes went to the step run at
-ss_cold and code 2 that did not finish.
+`ci_time`). The whole sign-off of this commit has not been timed: the
+run of commit 0572510 had spent 66 minutes on the trimmed, model and lock
+benches, with its step runs just started, when it was read, and on this
+machine a loop run of 55 µs took 10 to 18 CPU-minutes. A first run of
+commit 90cf2df was stopped after 34 minutes, because each trimmed point
+also ran a charge run of about 15 minutes (`doc/failures.rst` 10.3). The
+trimmed bench and its shared loop runs, the nine step runs and the
+search logic's flow take most of the time. The attempts at the budget are
+recorded in `doc/failures.rst` (6.1, 6.5, 6.6, 6.8, 6.9, 10.3).
 
 ## 3. Use
 
