@@ -135,8 +135,8 @@ code and done, because the gated clock no longer samples code_select.
 The characteristics below are the specification's rows with the figures
 of the project's sign-off runs. Every figure comes from the loop or a
 block on transistors with the core extracted and the other blocks as
-schematics, except the model rows. The trimmed rows at tt and ss_cold
-and the model rows come from a clean-clone run of commit 0572510 that was
+schematics, except the model rows. The trimmed rows at tt and ss_cold,
+the lock rows and the model rows come from a clean-clone run of commit 0572510 that was
 read before it ended, and the other rows from an earlier clean-clone run
 whose commit is not in this history (README section 2).
 
@@ -146,10 +146,10 @@ Row                Limit                 tt                     ss_cold         
 f_trimmed          3.88 to 4.12 MHz      3.979 to 3.984         3.9995 to 4.016        4.012 to 4.070 (a)
 f_trimmed_mismatch 3.88 to 4.12 MHz      3.984 to 4.036 (a)     not run                not run
 trim_search        3.96 to 4.04 MHz      3.999, model           4.007, model           3.979, model
-lock_time          at most 100 µs        36.22 (a)              36.89 (a)              33.86 (a)
+lock_time          at most 100 µs        36.22                  36.89                  33.86
 step_overshoot     at most 25 %          0.09 to 0.58 (a)       0.19 to 0.36 (a)       0.26 to 3.98 (a)
 step_settle        at most 50 µs         17.09 to 29.21 (a)     15.36 to 34.17 (a)     19.88 to 35.23 (a)
-power              at most 12 µW         6.109 (a)              not run                not run
+power              at most 12 µW         6.109                  not run                not run
 model_agreement    at most 0.5 %         0.11 to 0.38           0.04 to 0.25           1.17 (b)
 trim_spread        ±0.99 %               −0.45 to −0.34         −0.51 to −0.09         −0.72 to +0.72 (a)
 ================== ===================== ====================== ====================== ======================
@@ -166,15 +166,18 @@ records in ``doc/records/``, which name the run that made them. The
 frequency against code and against temperature come from the model
 fitted to the extracted core's block runs at each corner, with the code
 that the model's search keeps at 1.8 V and 27 °C (23 at tt, 62 at
-ss_cold, 2 at ff_hot). The line transient is a running mean over one modulation cycle (12 VCO
-cycles) from the loop on transistors with the core extracted. The lock
-transient and the step response are not drawn yet, because the run whose
-tables they come from had not reached them (section 10).
+ss_cold, 2 at ff_hot). The lock transient and the line transient are running means over one
+modulation cycle (12 VCO cycles) from the loop on transistors with the
+core extracted. The step response is not drawn yet, because the run whose
+tables it comes from had not reached it (section 10).
 
 .. image:: plots/model_code.png
    :width: 480
 
 .. image:: plots/model_temperature.png
+   :width: 480
+
+.. image:: plots/lock.png
    :width: 480
 
 .. image:: plots/line.png
@@ -294,5 +297,5 @@ CI time            over the budget of 150 CPU-minutes, and the whole sign-off of
 line_stretch       2.96 to 3.36 % against the stretch budget of 1 %
 ripple_stretch     0.59 to 0.69 % against the stretch budget of 0.5 %
 power_stretch      6.11 µW against the stretch budget of 6 µW
-curves             lock transient and step response not drawn yet
+curves             step response not drawn yet
 ================== ==============================================================
