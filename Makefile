@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 CONFIG    := signoff/taflo.toml
 CORNER    ?= tt
 
-BENCHES := lock step amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference logic
+BENCHES := lock amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference logic
 
-.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records power noise line plots $(BENCHES)
+.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records power noise line step plots $(BENCHES)
 
 all: test
 
@@ -98,6 +98,10 @@ test: unit extracted
 # Datasheet records outside CI
 power noise:
 	$(SIGNOFF) sim runs/records.toml $@ --corner tt
+
+# Code step and return at the three step codes of one corner
+step:
+	$(SIGNOFF) sim runs/records.toml step --corner $(CORNER) --at code=2,30,57 --out build/records/step_$(CORNER)
 
 # Line transient at each corner, each in its own run folder
 line:

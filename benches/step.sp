@@ -2,12 +2,15 @@ Taflo code step and return on a locked loop
 * ----------------------------------------------------------------------------
 * step.sp  Four-code trim step and return after lock
 * ----------------------------------------------------------------------------
+* The bench taflo.step holds this run at its prompt, steps the code pins
+* once the loop has settled and returns them once it has settled again, so
+* the deck has no .control section and the code pins are DC sources that
+* the bench alters.
 .include $ROOT/cells/taflo.spice
-.include $ROOT/benches/code_drive.spice
 
-* Starting code, step time, return time, end time
-.param code=30 tup=75u tdown=123u tstop=171u
-.csparam tstop={tstop}
+* Starting code
+.param code=30
+.func bit(c, i) {floor(c / pow(2, i)) - 2 * floor(c / pow(2, i + 1))}
 
 * Supply
 vvdd vdd 0 {vdd}
@@ -16,11 +19,22 @@ vvdd vdd 0 {vdd}
 ven enable_drive 0 pwl(0 0 1u 0 {1u+2n} {vdd})
 ren enable_drive en 10k
 
-* Code pins, stepping by four and back
-xcode code5 code4 code3 code2 code1 code0 vdd code_drive first={code} second={code+4} tup={tup} tdown={tdown}
+* Code pins, each through 10 kOhm
+vcode5 drive5 0 dc {vdd*bit(code,5)}
+vcode4 drive4 0 dc {vdd*bit(code,4)}
+vcode3 drive3 0 dc {vdd*bit(code,3)}
+vcode2 drive2 0 dc {vdd*bit(code,2)}
+vcode1 drive1 0 dc {vdd*bit(code,1)}
+vcode0 drive0 0 dc {vdd*bit(code,0)}
+rcode5 drive5 code5 10k
+rcode4 drive4 code4 10k
+rcode3 drive3 code3 10k
+rcode2 drive2 code2 10k
+rcode1 drive1 code1 10k
+rcode0 drive0 code0 10k
 
 * Step marker for the measurement, connected to nothing else
-vmark mark 0 pwl(0 0 {tup} 0 {tup+2n} {vdd} {tdown} {vdd} {tdown+2n} 0)
+vmark mark 0 dc 0
 
 * Macro with its 20 fF clock load
 x1 vdd 0 en code5 code4 code3 code2 code1 code0 out taflo
@@ -33,14 +47,4 @@ cload out 0 20f
 * of the step), and read 0.06 % low. At 0.1 fC, or at 1 fC with steps of
 * 0.5 ns, they settle smoothly to the same level within 0.005 %.
 .option method=gear chgtol=1e-16 klu
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-save v(mark) v(x1.xoscillator.ring1)
-tran 1n $&tstop 0 1n
-wrdata step.dat v(mark) v(x1.xoscillator.ring1)
-.endc
 .end

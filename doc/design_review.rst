@@ -41,7 +41,7 @@ marked as later belongs to a part that is not built yet and is listed in
      - Blocks the step overshoot row
      - C_H returns to node B, so sharing passes only the transfer switch.
      - Bench ``converter`` at 1.62 and 1.98 V (row ``converter_share``), and
-       ``step_overshoot`` at codes 2, 30 and 57.
+       ``step_overshoot`` at codes 2, 30 and 57 (``make step``, outside CI).
    * - 2
      - Make-before-break at the end of charge shorts C through both steering
        switches, and the loss moves with the supply.
@@ -99,7 +99,8 @@ marked as later belongs to a part that is not built yet and is listed in
      - Risk to the step rows
      - Step rows at codes 2, 30 and 57 at every corner, constant-gm input
        bias, degenerated V-to-I and a zero resistor.
-     - ``step_overshoot`` and ``step_settle`` at codes 2, 30 and 57.
+     - ``step_overshoot`` and ``step_settle`` at codes 2, 30 and 57
+       (``make step``, outside CI).
 
 2. Second reading
 =================
@@ -188,8 +189,14 @@ outcome in this project.
        ff_hot twice as fast (``doc/failures.rst`` 6.5). The step now
        comes 75 µs after EN (``doc/failures.rst`` 6.7). The trimmed bench
        runs its loop run at 1.8 V and 27 °C once for each corner and
-       mismatch sample (``doc/failures.rst`` 6.9). The budget is not met
-       yet.
+       mismatch sample (``doc/failures.rst`` 6.9). On the machine that CI
+       runs on a step run takes one to two hours, so the step bench runs
+       each span until the loop has settled and runs outside CI
+       (``make step``), with both step rows open. The trimmed bench ends
+       each loop run once its reading has settled, shares the fit's block
+       runs with the model bench and runs no loop at 1.8 V and 27 °C for a
+       mismatch sample (``doc/failures.rst`` 10.4 and 10.5). The budget is
+       not met yet.
      - The user plus system CPU time of each CI run, recorded in the
        README, and the open item ``ci_time`` in ``signoff/pending``.
    * - 13
@@ -246,7 +253,8 @@ outcome in this project.
        the twelve-cycle modulation cycle.
      - Known-answer test with a synthetic 35 % overshoot under a
        twelve-cycle ripple pattern in ``tests/test_measure.py``, and the
-       rows ``step_overshoot`` and ``step_settle``.
+       rows ``step_overshoot`` and ``step_settle`` (``make step``, outside
+       CI).
    * - 16
      - Rotation and chopping leave the systematic shifts, from the 0.2 V
        drain difference between VREF and FEED units and from a first stage

@@ -679,3 +679,43 @@ three shared runs worked while the other workers waited, and the step
 runs, which queue behind the trimmed points, started late. Each point now
 starts the shared run beside its own loop, so a wave takes one loop run
 in place of two.
+
+10.4 Step runs past CI's time on this machine
+---------------------------------------------
+
+The CI run of commit 22fbbca did not finish within its 120 minutes. On
+the machine that CI runs on, a loop run costs about 9 CPU-seconds
+per µs at the lock bench's tolerances (1 fC, 3 ns) during
+acquisition, and the step bench's tolerances (0.1 fC, 1 ns) cost about
+19 CPU-seconds per µs there and 35 to 40 once locked at 4 MHz, two to
+three times the figures of 6.1 and 6.10. A step run of 171 µs therefore
+took one to two hours, and at ss_cold and code 2, where the loop runs at
+about 7 MHz, longer.
+
+The step bench now runs each span until the loop has settled (taflo.step,
+held at ngspice's prompt between looks). In a development run at tt and
+code 30 it stepped at 57 µs in place of 75 µs, after 30 CPU-minutes.
+Even so a single run needs about an hour, and the nine runs cannot share
+CI's 120 minutes with the other benches, so the step bench runs outside
+CI (``make step``) and the step rows are listed in ``signoff/pending``.
+
+10.5 Cheaper tolerances and starts tried for the step bench
+-----------------------------------------------------------
+
+Three ways to cut the cost of a step run were tried, each in a
+development run on this machine.
+
+The table below gives them.
+
+=====================================  ===========================================
+Change                                 Result
+=====================================  ===========================================
+0.3 fC with steps of 2 ns              modulation-cycle means at ff_hot, code 30 scatter by 0.052 % from 40 µs, against a band of 0.038 %
+C_H preset to 0.25 or 0.3 of VDD       at ff_hot the modulation-cycle means from 5 to 35 µs lie within 0.4 % of the run from an empty C_H, so lock comes no sooner
+0.1 fC set after a stop at 1 fC        ngspice kept the first tolerance, with as many time points after the stop as without the change
+=====================================  ===========================================
+
+In the run from an empty C_H at tt the reference settled by 5.5 µs after
+EN, CTRL stayed below 20 mV until 11 µs and then slewed at 0.09 V/µs to
+1.0 V at 22 µs, so most of the acquisition is the op-amp's slew and the
+overshoot that follows it.

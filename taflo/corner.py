@@ -16,11 +16,24 @@ import os
 import re
 import subprocess
 
+from taflo import session
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
 class BenchError(RuntimeError):
     """A simulation failed or printed less than it should."""
+
+
+def without_control(text):
+    """Deck text with its .control section left out."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        inside = (inside or word == ".control") and word != ".endc"
+        if not inside and word != ".endc":
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 class Corner:
@@ -52,12 +65,17 @@ class Corner:
             f".temp {temp}", f".param vdd={vdd}",
             f".param {overrides}" if overrides else "", ".end", ""])
 
-    def run(self, bench, vdd, temp, params, folder=None):
-        """Run a bench in a folder of its own; return the folder and its printed figures."""
+    def run_folder(self, bench, folder=None):
+        """A folder for the next run of a bench, made if needed."""
         if folder is None:
             self.runs += 1
             folder = os.path.join(self.folder, f"run{self.runs:02d}_{bench.split('.')[0]}")
         os.makedirs(folder, exist_ok=True)
+        return folder
+
+    def run(self, bench, vdd, temp, params, folder=None):
+        """Run a bench in a folder of its own; return the folder and its printed figures."""
+        folder = self.run_folder(bench, folder)
         path = os.path.join(folder, "run.sp")
         with open(path, "w") as deck:
             deck.write(self.deck(bench, vdd, temp, params))
@@ -78,6 +96,23 @@ class Corner:
                 figures[match.group(1)] = float(match.group(2))
         return folder, figures
 
+    def held(self, bench, vdd, temp, params, drive, folder=None):
+        """Run a bench held at its prompt and driven by drive(session); return the folder.
+
+        The deck's .control section is left out: drive saves the vectors,
+        starts the transient and runs it span by span (taflo.session).
+        """
+        folder = self.run_folder(bench, folder)
+        path = os.path.join(folder, "run.sp")
+        with open(path, "w") as deck:
+            deck.write(without_control(self.deck(bench, vdd, temp, params)))
+        run = session.Session(path, folder)
+        try:
+            drive(run)
+        finally:
+            run.close()
+        return folder
+
     def key(self, bench, vdd, temp, params):
         """Name of a run by its deck, with the cells' text in place of their path.
 
@@ -85,24 +120,30 @@ class Corner:
         temperature and parameters share a name.
         """
         deck = self.deck(bench, vdd, temp, params)
-        with open(self.netlist, "rb") as cells:
-            cells_hash = hashlib.sha256(cells.read()).hexdigest()
+        with open(self.netlist) as cells:
+            text = "\n".join(line for line in cells.read().splitlines() if not line.startswith("*"))
+        cells_hash = hashlib.sha256(text.encode()).hexdigest()
         lines = [cells_hash if line == f".include {self.netlist}" else line
                  for line in deck.splitlines()
                  if not line.startswith("*")]
         return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
 
-    def shared(self, bench, vdd, temp, params, compute, wait=True):
-        """Figures of a run that other points of the corner may share.
+    def shared_folder(self):
+        """Folder of the shared runs, beside the bench folders."""
+        return os.path.join(os.path.dirname(os.path.dirname(self.folder)), "shared")
 
-        The first point to need the run makes it, by compute(folder), beside
-        the point folders, and the others wait on its lock and read its
-        figures. A failed run leaves no result, and the next point to ask
+    def shared(self, bench, vdd, temp, params, compute, wait=True):
+        """Figures of a run that other points and benches may share.
+
+        The first point to need the run makes it, by compute(folder), in a
+        folder shared by every bench of the sign-off, and the others wait on
+        its lock and read its figures. The model bench and the trimmed
+        points of a corner fit the same block runs, so they share them. A failed run leaves no result, and the next point to ask
         runs it again. Without wait, a run that another point is making
         gives None at once.
         """
         key = self.key(bench, vdd, temp, params)
-        folder = os.path.join(os.path.dirname(self.folder), f"shared_{key}")
+        folder = os.path.join(self.shared_folder(), key)
         os.makedirs(folder, exist_ok=True)
 
         # One run, the rest wait

@@ -195,7 +195,8 @@ class Fit:
 def block_runs(corner, shared=False):
     """Block runs of the fit through the corner's models and cells.
 
-    With shared, the points of a trimmed corner share the runs.
+    With shared, the model bench and the trimmed points of a corner share
+    the runs.
     """
     requests = [("core_values.sp", vdd, temp, {"code": code}) for vdd, temp, code in GRID]
     if shared:
@@ -375,7 +376,7 @@ def curves(fit):
 def main():
     try:
         corner = Corner(os.environ)
-        fit = searched_fit(corner)
+        fit = searched_fit(corner, shared=True)
         results = figures(fit)
 
         # Curves for the records, beside the runs

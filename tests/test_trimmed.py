@@ -102,6 +102,9 @@ class LoopCorner(trimmed.Corner):
         self.loops.append((folder, vdd, temp))
         return folder, {}
 
+    def held(self, bench, vdd, temp, params, drive, folder=None):
+        return self.run(bench, vdd, temp, params, folder)[0]
+
 
 @pytest.fixture
 def locked(monkeypatch):
@@ -113,8 +116,8 @@ HEADER = "* tt temp=0 vdd=1.62\n.option seed=1\n.temp 0\n.param vdd=1.62\n"
 
 
 def test_reference_run_shared_by_identical_points(tmp_path, locked):
-    first = LoopCorner(tmp_path / "tt_temp_0_vdd_1.62", "* cells\nR1 a b 1k\n", HEADER)
-    second = LoopCorner(tmp_path / "tt_temp_70_vdd_1.98", "* cells\nR1 a b 1k\n",
+    first = LoopCorner(tmp_path / "trimmed" / "tt_temp_0_vdd_1.62", "* cells\nR1 a b 1k\n", HEADER)
+    second = LoopCorner(tmp_path / "trimmed" / "tt_temp_70_vdd_1.98", "* cells\nR1 a b 1k\n",
                         HEADER.replace("temp=0 vdd=1.62", "temp=70 vdd=1.98"))
     assert trimmed.shared_loop_frequency(first, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
     assert trimmed.shared_loop_frequency(second, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
@@ -128,8 +131,8 @@ def test_reference_run_shared_by_identical_points(tmp_path, locked):
     ("* cells\nR1 a b 1k\n", HEADER, 23),
 ])
 def test_reference_run_not_shared_by_other_dies(tmp_path, locked, cells, header, code):
-    first = LoopCorner(tmp_path / "first", "* cells\nR1 a b 1k\n", HEADER)
-    other = LoopCorner(tmp_path / "other", cells, header)
+    first = LoopCorner(tmp_path / "trimmed" / "first", "* cells\nR1 a b 1k\n", HEADER)
+    other = LoopCorner(tmp_path / "trimmed" / "other", cells, header)
     trimmed.shared_loop_frequency(first, 22, 1.8, 27.0)
     trimmed.shared_loop_frequency(other, code, 1.8, 27.0)
     assert len(first.loops) == 1 and len(other.loops) == 1
@@ -137,18 +140,18 @@ def test_reference_run_not_shared_by_other_dies(tmp_path, locked, cells, header,
 
 
 def test_failed_reference_run_is_run_again(tmp_path, locked):
-    failing = LoopCorner(tmp_path / "first", "* cells\n", HEADER, fail=True)
+    failing = LoopCorner(tmp_path / "trimmed" / "first", "* cells\n", HEADER, fail=True)
     with pytest.raises(trimmed.BenchError):
         trimmed.shared_loop_frequency(failing, 22, 1.8, 27.0)
-    second = LoopCorner(tmp_path / "second", "* cells\n", HEADER)
+    second = LoopCorner(tmp_path / "trimmed" / "second", "* cells\n", HEADER)
     assert trimmed.shared_loop_frequency(second, 22, 1.8, 27.0) == pytest.approx(4.0125e6)
     assert len(second.loops) == 1
 
 
 def test_block_runs_shared_by_points(tmp_path):
     requests = [("core_values.sp", 1.8, 27.0, {"code": code}) for code in (0, 63)]
-    first = LoopCorner(tmp_path / "tt_temp_0_vdd_1.62", "* cells\n", HEADER)
-    second = LoopCorner(tmp_path / "tt_temp_70_vdd_1.98", "* cells\n",
+    first = LoopCorner(tmp_path / "trimmed" / "tt_temp_0_vdd_1.62", "* cells\n", HEADER)
+    second = LoopCorner(tmp_path / "trimmed" / "tt_temp_70_vdd_1.98", "* cells\n",
                         HEADER.replace("temp=0 vdd=1.62", "temp=70 vdd=1.98"))
     assert first.shared_runs(requests) == [{}, {}]
     assert second.shared_runs(requests) == [{}, {}]
@@ -157,11 +160,45 @@ def test_block_runs_shared_by_points(tmp_path):
 
 def test_busy_run_left_to_its_maker(tmp_path):
     import fcntl
-    corner = LoopCorner(tmp_path / "point", "* cells\n", HEADER)
+    corner = LoopCorner(tmp_path / "trimmed" / "point", "* cells\n", HEADER)
     key = corner.key("core_values.sp", 1.8, 27.0, {"code": 0})
-    folder = tmp_path / f"shared_{key}"
-    folder.mkdir()
+    folder = tmp_path / "shared" / key
+    folder.mkdir(parents=True)
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         assert corner.shared("core_values.sp", 1.8, 27.0, {"code": 0}, lambda path: {}, wait=False) is None
     assert corner.loops == []
+
+
+def test_block_runs_shared_by_benches(tmp_path):
+    # The model bench and a trimmed point fit the same block runs
+    requests = [("core_values.sp", 1.8, 27.0, {"code": code}) for code in (0, 63)]
+    point = LoopCorner(tmp_path / "trimmed" / "tt_temp_0_vdd_1.62", "* cells of bench trimmed\n", HEADER)
+    fitted = LoopCorner(tmp_path / "model" / "tt_temp_27_vdd_1.8", "* cells of bench model\n",
+                        HEADER.replace("temp=0 vdd=1.62", "temp=27 vdd=1.8"))
+    assert point.shared_runs(requests) == [{}, {}]
+    assert fitted.shared_runs(requests) == [{}, {}]
+    assert len(point.loops) == 2 and fitted.loops == []
+
+
+def test_sample_runs_no_reference_loop(tmp_path, monkeypatch):
+    sample = LoopCorner(tmp_path / "trimmed" / "tt_temp_0_sample_1", "* cells\n",
+                        HEADER + ".param MC_MM_SWITCH=1\n")
+    nominal = LoopCorner(tmp_path / "trimmed" / "tt_temp_0_vdd_1.62", "* cells\n",
+                         HEADER + ".param MC_MM_SWITCH=0\n")
+    assert trimmed.mismatch_sample(sample)
+    assert not trimmed.mismatch_sample(nominal)
+
+
+def clock_table(frequency, stop, dt=1e-9):
+    """A table whose OUT follows a frequency against time, as post.lock reads it."""
+    time = np.arange(0, stop, dt)
+    phase = np.cumsum(frequency(time)) * dt
+    return {"time": time, "v(out)": np.where(np.mod(phase, 1.0) < 0.5, 1.8, 0.0)}
+
+
+@pytest.mark.parametrize("stop, settled", [(24e-6, False), (70e-6, True)])
+def test_loop_reading_settles(stop, settled):
+    # 5 % above 4 MHz at the start, settling with a 5 us time constant
+    table = clock_table(lambda t: 4e6 * (1 + 0.05 * np.exp(-t / 5e-6)), stop)
+    assert trimmed.loop_settled(table) == settled

@@ -362,7 +362,7 @@ open items:
     make test
 
 Every bench runs alone at one corner with `make BENCH CORNER=NAME`, for
-example `make step CORNER=ff_hot`. The records that CI does not make are
+example `make trimmed CORNER=ff_hot`. The records that CI does not make are
 make targets, listed below.
 
 | Target | Record |
@@ -376,6 +376,7 @@ make targets, listed below.
 | `model_temperature` | model frequency against temperature at 1.62, 1.8 and 1.98 V at the searched code, three corners, into `doc/records/model_temperature.csv` |
 | `model_search` | the model's search at the three corners, the ten transistor and passive corners and five mismatch samples at tt, into `doc/records/model_search.csv` |
 | `model_records` | the three model records above, each corner run once |
+| `step` | the step rows' four-code step and return at codes 2, 30 and 57 of one corner (`CORNER=NAME`, `runs/records.toml`), one to two hours a run |
 | `line` | supply step of 100 mV in 1 µs after lock and its return, at each corner, with the stretch row `line_stretch` (`runs/records.toml`) |
 | `power` | supply power of each block after lock at tt (`runs/records.toml`) |
 | `noise` | noise of the ring's current bias referred to CTRL, and the period jitter estimate, at tt (`runs/records.toml`) |
