@@ -135,28 +135,29 @@ code and done, because the gated clock no longer samples code_select.
 The characteristics below are the specification's rows with the figures
 of the project's sign-off runs. Every figure comes from the loop or a
 block on transistors with the core extracted and the other blocks as
-schematics, except the model rows. The trimmed rows at tt and ss_cold,
-the lock rows and the model rows come from a clean-clone run of commit 0572510 that was
-read before it ended, and the other rows from an earlier clean-clone run
-whose commit is not in this history (README section 2).
+schematics, except the model rows. They come from a clean-clone run of
+commit 830ce77 (README section 2), except the step rows, which run
+outside CI.
 
 ================== ===================== ====================== ====================== ======================
 Row                Limit                 tt                     ss_cold                ff_hot
 ================== ===================== ====================== ====================== ======================
-f_trimmed          3.88 to 4.12 MHz      3.979 to 3.984         3.9995 to 4.016        4.012 to 4.070 (a)
-f_trimmed_mismatch 3.88 to 4.12 MHz      3.984 to 4.036 (a)     not run                not run
+f_trimmed          3.88 to 4.12 MHz      3.980 to 3.983         3.997 to 4.017         3.946 to 3.957
+f_trimmed_mismatch 3.88 to 4.12 MHz      3.905 to 4.131 (b)     not run                not run
 trim_search        3.96 to 4.04 MHz      3.999, model           4.007, model           3.979, model
 lock_time          at most 100 µs        36.22                  36.89                  33.86
 step_overshoot     at most 25 %          0.09 to 0.58 (a)       0.19 to 0.36 (a)       0.26 to 3.98 (a)
 step_settle        at most 50 µs         17.09 to 29.21 (a)     15.36 to 34.17 (a)     19.88 to 35.23 (a)
 power              at most 12 µW         6.109                  not run                not run
-model_agreement    at most 0.5 %         0.11 to 0.38           0.04 to 0.25           1.17 (b)
-trim_spread        ±0.99 %               −0.45 to −0.34         −0.51 to −0.09         −0.72 to +0.72 (a)
+model_agreement    at most 0.5 %         0.08 to 0.38           0.07 to 0.19           0.15 to 0.69 (b)
+trim_spread        ±0.99 %               −0.24 to −0.15         −0.48 to +0.001        −0.39 to −0.12
 ================== ===================== ====================== ====================== ======================
 
-(a) Earlier clean-clone run, with the design-equation code pick (1 at
-ff_hot, 22 at tt) in place of the model's search (2 and 23).
-(b) Development run at 0 °C and 1.62 V, not met (section 10).
+(a) Earlier clean-clone run whose commit is not in this history, with the
+design-equation code pick and the step at a fixed 75 µs. A development
+run of the step bench as it is now gave 0.72 % and 16.7 µs at tt and
+code 30.
+(b) Not met (section 10).
 
 5. Curves
 =========
@@ -168,8 +169,10 @@ fitted to the extracted core's block runs at each corner, with the code
 that the model's search keeps at 1.8 V and 27 °C (23 at tt, 62 at
 ss_cold, 2 at ff_hot). The lock transient and the line transient are running means over one
 modulation cycle (12 VCO cycles) from the loop on transistors with the
-core extracted. The step response is not drawn yet, because the run whose
-tables it comes from had not reached it (section 10).
+core extracted. The step response comes from a development run of the
+step bench at tt and code 30 (overshoot 0.72 %, settling 16.7 µs), which
+stepped the code once the loop had settled at 57 µs and returned it at
+84 µs.
 
 .. image:: plots/model_code.png
    :width: 480
@@ -178,6 +181,9 @@ tables it comes from had not reached it (section 10).
    :width: 480
 
 .. image:: plots/lock.png
+   :width: 480
+
+.. image:: plots/step.png
    :width: 480
 
 .. image:: plots/line.png
@@ -290,12 +296,14 @@ The open items are listed below. The project's list of them is
 ================== ==============================================================
 Item               State
 ================== ==============================================================
-model_agreement    1.17 % at ff_hot, 0 °C, 1.62 V, where the loop is read before
-                   it has settled
-CI time            over the budget of 150 CPU-minutes, and the whole sign-off of
-                   this design has not been timed
+model_agreement    0.54 to 0.69 % at three ff_hot points, where the fitted
+                   model reads above the settled loop
+f_trimmed_mismatch 4.131 MHz on one sample at 70 °C, where the model's search
+                   under mismatch picks a code two to three codes off
+step rows          run outside CI, one step run taking one to two hours on
+                   the CI machine
+CI time            564 CPU-minutes against the budget of 150 CPU-minutes
 line_stretch       2.96 to 3.36 % against the stretch budget of 1 %
 ripple_stretch     0.59 to 0.69 % against the stretch budget of 0.5 %
 power_stretch      6.11 µW against the stretch budget of 6 µW
-curves             step response not drawn yet
 ================== ==============================================================

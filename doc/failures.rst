@@ -580,6 +580,39 @@ CPU-minutes each, while four other jobs shared the machine. Their point
 loop runs had finished and gave the figures of 8.1 and 8.2. The limit is
 now 30 minutes.
 
+8.6 Model high at ff_hot with settled loop readings
+---------------------------------------------------
+
+The trimmed bench now ends each loop run once its reading agrees with
+the one before it within 0.25 % (two spans of three modulation cycles).
+In the clean-clone run of commit 830ce77 the ff_hot points ran to 58 to
+76 µs and read 3.946 to 3.957 MHz at code 2, against 3.963 to 3.978 MHz
+by the model, so ``model_agreement`` gave 0.54 to 0.69 % at three of the
+four points and 0.15 % at 70 °C and 1.98 V. The loop at 1.8 V and 27 °C
+read 3.962 MHz at 67 µs against the search's 3.979 MHz. Its
+modulation-cycle means still fell by about 0.2 % every 9 µs there
+(4.002 MHz at 46 µs, 3.969 at 54 µs, 3.958 at 62 µs), so the settled
+frequency lies lower still. The model's VREF charge term (0.49 fC at
+ff_hot, about +0.6 % of frequency) brought the model to the loop at
+ss_cold (8.2), and at ff_hot it is not borne out. The cause was not
+found in this run, and ``model_agreement`` stays open at ff_hot.
+
+8.7 Model search under mismatch
+-------------------------------
+
+In the same run ``f_trimmed_mismatch`` gave 4.115 and 4.131 MHz on sample
+1 at 0 and 70 °C (limit 4.12 MHz), 3.909 MHz on sample 2 and 3.926 to
+3.937 MHz on sample 3. The search picked codes 20, 25 and 24 where the
+nominal die takes 23. Each sample's charge run gave a VREF charge of
+−2.66, +2.17 and +1.35 fC, against 0.57 fC on the nominal die, and the
+model moved each pick by two to three codes the wrong way. The model
+predicted 3.972 to 3.983 MHz at those codes, so the miss comes from the
+charge term, whose static part is taken from ``core_values`` under the
+same die. That both currents are means over the three pairs was meant to
+keep a pair's mismatch out of q, and these figures show it does not. The
+row stays open until the charge run and ``core_values`` see the same
+mean current on a mismatched die.
+
 9. Search logic and its flow
 ============================
 
@@ -694,8 +727,9 @@ about 7 MHz, longer.
 
 The step bench now runs each span until the loop has settled (taflo.step,
 held at ngspice's prompt between looks). In a development run at tt and
-code 30 it stepped at 57 µs in place of 75 µs, after 30 CPU-minutes.
-Even so a single run needs about an hour, and the nine runs cannot share
+code 30 it stepped at 57 µs, returned at 84 µs and ended at 105 µs, in
+place of 75, 123 and 171 µs, and gave 0.72 % and 16.7 µs after about 65
+CPU-minutes. Even so a single run needs about an hour, and the nine runs cannot share
 CI's 120 minutes with the other benches, so the step bench runs outside
 CI (``make step``) and the step rows are listed in ``signoff/pending``.
 

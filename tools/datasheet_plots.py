@@ -102,9 +102,11 @@ def save(fig, name):
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
-def loop_curve(name, title):
-    """Frequency against time of one loop record."""
+def loop_curve(name, title, since=0.0):
+    """Frequency against time of one loop record, from a time on."""
     columns = read_record(name)
+    shown = columns["time_us"] >= since
+    columns = {key: values[shown] for key, values in columns.items()}
     fig, axes = figure(title, "time (µs)", "frequency (MHz)")
     axes.plot(columns["time_us"], columns["f_mhz"], color="black", linewidth=0.8)
     if "vdd_v" in columns:
@@ -132,7 +134,7 @@ def corner_curve(name, x, xlabel, title, supply=None):
 
 def plots():
     loop_curve("lock", "Lock from enable, tt, code 22")
-    loop_curve("step", "Code step of four and return, tt, code 30")
+    loop_curve("step", "Code step of four and return, tt, code 30", since=40.0)
     loop_curve("line", "Supply step of 100 mV in 1 µs and back, ff_hot, code 22")
     corner_curve("model_code", "code", "code", "Frequency against code, 1.8 V, 27 °C, model")
     corner_curve("model_temperature", "temp_c", "temperature (°C)",

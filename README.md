@@ -235,103 +235,95 @@ antenna violation, in 7.3 CPU-minutes (`doc/search_flow.rst`).
 
 ## 2. Results
 
-Two sources give the figures of this section. A run of `.ci/run` on a
-clean clone of commit 0572510 beside the project's shared files, with an
-empty HOME, was read from its run folders while it ran, before it ended.
-It gave the trimmed rows at tt and ss_cold and the model rows at every
-corner, which are listed in section 2.0. Commit b5a2948, which followed,
-changes only how the trimmed bench schedules its two loop runs, and a
-development run of one trimmed point (tt, 70 °C, 1.98 V) gave the same
-figures as that run to the last digit. The table of section 2.1 comes from
-an earlier clean-clone run (commit abc412d of a try whose commits are not
-in this history). Its work reached this history as uncommitted changes
-(commit 54cef5c), and the cells, layout, lock and step benches have not
-changed since, but that run was not repeated on this commit. In both, every bench simulated the extracted
-core with the schematics of the other four blocks, and signoff labels
-its rows "on the schematic" because four of the five blocks are
-schematics.
-
-### 2.0 Rows of the run of commit 0572510
-
-The rows that the run of commit 0572510 had reached are listed below. The
-trimmed codes are the model's search at 1.8 V and 27 °C. Figures of the
-model bench are model figures.
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| f_trimmed | 3.88 to 4.12 MHz | 3.979 to 3.984 (code 23) | 3.9995 to 4.016 (code 62) | not reached |
-| model_agreement | ≤ 0.5 % | 0.11 to 0.38 | 0.04 to 0.25 | not reached |
-| trim_spread | ±0.99 % | −0.45 to −0.34 | −0.51 to −0.09 | not reached |
-| trim_search | 3.96 to 4.04 MHz | 3.999 (code 23) | 4.007 (code 62) | 3.979 (code 2) |
-| model_offset | ≤ 0.4 mV | 0.0075 | 0.0081 | 0.0069 |
-| model_mirror_supply | ±0.13 % | 0.0004 | −0.0006 | 0.0050 |
+The figures of this section come from a run of `.ci/run` on a clean
+clone of commit 830ce77 beside the project's shared files, with an empty
+HOME, on the 8-core machine that CI runs on. Every bench simulated the
+extracted core with the schematics of the other four blocks, and signoff
+labels its rows "on the schematic" because four of the five blocks are
+schematics. Figures of the model bench are model figures. The step rows
+ran outside CI (section 2.2), and their figures come from other runs,
+which the table names.
 
 ### 2.1 Rows
 
 The table below lists the rows of the specification and the main project
-rows, their limits and their figures at each corner.
+rows, their limits and their figures at each corner. The trimmed codes
+are the model's search at 1.8 V and 27 °C (23 at tt, 62 at ss_cold and 2
+at ff_hot).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f_trimmed | 3.88 to 4.12 MHz | 4.018 to 4.028 | 3.9995 to 4.016 | 4.012 to 4.070 |
-| f_trimmed_mismatch | 3.88 to 4.12 MHz | 3.984 to 4.036 | not run | not run |
-| trim_search | 3.96 to 4.04 MHz | not built | not built | not built |
+| f_trimmed | 3.88 to 4.12 MHz | 3.980 to 3.983 | 3.997 to 4.017 | 3.946 to 3.957 |
+| f_trimmed_mismatch | 3.88 to 4.12 MHz | 3.905 to 4.131, missed | not run | not run |
+| trim_search | 3.96 to 4.04 MHz | 3.999, model | 4.007, model | 3.979, model |
 | lock_time | ≤ 100 µs | 36.22 | 36.89 | 33.86 |
 | lock_from_full_hold | ≤ 100 µs | 34.35 | 35.56 | 32.58 |
-| step_overshoot | ≤ 25 % | code 2: 0.09, code 30: 0.58, code 57: 0.27 | code 2: 0.19, code 30: 0.36, code 57: 0.34 | code 2: 0.26, code 30: 3.98, code 57: 0.99 |
-| step_settle | ≤ 50 µs | code 2: 29.21, code 30: 17.09, code 57: 20.47 | code 2: 34.17, code 30: 16.96, code 57: 15.36 | code 2: 35.23, code 30: 19.88, code 57: 27.53 |
+| step_overshoot (a) | ≤ 25 % | code 2: 0.09, code 30: 0.58, code 57: 0.27 | code 2: 0.19, code 30: 0.36, code 57: 0.34 | code 2: 0.26, code 30: 3.98, code 57: 0.99 |
+| step_settle (a) | ≤ 50 µs | code 2: 29.21, code 30: 17.09, code 57: 20.47 | code 2: 34.17, code 30: 16.96, code 57: 15.36 | code 2: 35.23, code 30: 19.88, code 57: 27.53 |
+| power | ≤ 12 µW | 6.109 | not run | not run |
+| power_stretch | ≤ 6 µW (stretch) | 6.109, missed | not run | not run |
+| model_agreement | ≤ 0.5 % | 0.08 to 0.38 | 0.07 to 0.19 | 0.15 to 0.69, missed |
+| trim_spread | ±0.99 % | −0.24 to −0.15 | −0.48 to +0.001 | −0.39 to −0.12 |
+| drift_stretch | ±1 % (stretch) | −0.24 to −0.15 | −0.48 to +0.001 | −0.39 to −0.12 |
+| function_typical | 3.88 to 4.12 MHz | 4.026 | not run | not run |
+| amplifier_stability | ≥ 60° | 109.5 | 105.3 | 107.4 |
+| reference_startup | ≤ 50 µs | 10.51 | 7.25 | 13.01 |
+| logic_bench, logic_reset | 0 | 0, 0 | not run | not run |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 38.54, 0.141 | not run | not run |
+| logic_routing | 0 | 0 | not run | not run |
 | trim_reach | 0.5 to 62.5 | not run | 61.41 to 61.80 | 0.94 to 1.20 |
 | vref_charge | ≤ 1 fC | 0.68 | 0.41 | 0.83 |
 | cascode_gain | ±0.05 % | 0.0012 | 0.0015 | 0.0010 |
-| power | ≤ 12 µW | 6.109 | not run | not run |
-| power_stretch | ≤ 6 µW (stretch) | 6.109, missed | not run | not run |
-| model_agreement | ≤ 0.5 % | 0.27 to 0.53 | 0.58 to 0.73 | 0.41 to 1.78 |
-| drift_stretch | ±1 % (stretch) | −0.32 to −0.08 | −0.51 to −0.09 | −0.72 to +0.72 |
-| trim_spread | ±0.99 % | −0.32 to −0.08 | −0.51 to −0.09 | −0.72 to +0.72 |
-| function_typical | 3.88 to 4.12 MHz | 4.026 | not run | not run |
-| amplifier_stability | ≥ 60° | 109.5 | 105.3 | 107.4 |
 | amplifier_balance | ±3 mV | −2.01 | −1.82 | −2.21 |
-| reference_startup | ≤ 50 µs | 10.51 | 7.25 | 13.01 |
+| chopped_offset | ±0.5 mV | 0.012 | 0.024 | 0.034 |
+| model_offset | ≤ 0.4 mV | 0.0075, model | 0.0081, model | 0.0069, model |
+| model_mirror_supply | ±0.13 % | 0.0004, model | −0.0006, model | 0.0050, model |
 | ripple_stretch | ≤ 0.5 % (stretch) | 0.63, missed | 0.69, missed | 0.59, missed |
 
-The trim codes picked by the design equation were 22 at tt, 62 at ss_cold
-and 1 at ff_hot, and `trim_reach` ran on five seeds at each end corner. The
-lock rows run at code 22 at every corner, so their loop runs at 5.7 MHz at
-ss_cold and 3.1 MHz at ff_hot. In the same run `signoff/core.toml` ended
-in SIGNOFF PASS with `reff_drift_hot` met at every corner and the layout
-fault caught, and `signoff/taflo.toml` ended in SIGNOFF OPEN, with
-`fault_circuit` caught and every failed row on the list of open items.
+(a) Clean-clone run of commit abc412d of a try whose commits are not in
+this history (its work reached this history as commit 54cef5c), with the
+step at a fixed 75 µs, on a machine two to three times as fast as this
+one. The cells, layout and step measurement have not changed since. A
+development run of the step bench as it is now (tt, code 30) gave 0.72 %
+and 16.7 µs.
+
+The other project rows of `signoff/taflo.toml` (the core's drift, the
+converter, the divider's gaps, the oscillator's reach, the reference's
+enable time and the switch leakage) were met at every corner. In the same
+run `signoff/core.toml` ended in SIGNOFF PASS with `fault_layout` caught,
+and `signoff/taflo.toml` caught all three of its planted faults
+(`fault_circuit`, `fault_circuit_model` and `fault_logic`). It ended in
+SIGNOFF FAIL, because `f_trimmed_mismatch` was not yet on the list of open
+items. The list now holds it, and every other failed row was on it, so
+the same figures end in SIGNOFF OPEN.
 
 ### 2.2 Rows not met
 
-`model_agreement` is not met at ff_hot, 0 °C and 1.62 V, where a
-development run gave 1.17 %: the trimmed bench reads the loop there while
-it still settles from its acquisition overshoot (`doc/failures.rst` 8.1).
-At tt and ss_cold the fitted model agrees with the loop within 0.38 %.
+The rows that are not met are listed in `signoff/pending`, each with its
+figure and reason.
+
+| Row | Figure | Reason |
+|---|---|---|
+| f_trimmed_mismatch | 4.131 MHz at tt, 70 °C, sample 1 | under mismatch the model's VREF charge term moves the search by two to three codes the wrong way (`doc/failures.rst` 8.7) |
+| model_agreement | 0.54 to 0.69 % at three ff_hot points | the fitted model reads above the loop at ff_hot, by 0.44 % at 1.8 V and 27 °C too (`doc/failures.rst` 8.6) |
+| step_overshoot, step_settle | not run in CI | one step run takes one to two hours on this machine (`doc/failures.rst` 10.4), so the step bench runs outside CI (`make step`) |
+
 The stretch rows `power_stretch` and `ripple_stretch` are missed and gate
 nothing, and the stretch row `line_stretch` of the line record is missed
 (2.96 to 3.36 %).
 
-In the earlier run of section 2.1 the step rows were met at all nine
-points (overshoot 0.09 to 3.98 %, settling 15.4 to 35.2 µs). The step run
-at ss_cold and code 2, the slowest, took 40 minutes there, and in another
-clean-clone run it had not finished after 60 minutes, so the step bench
-has 90 minutes (`doc/failures.rst` 6.10).
-
 ### 2.3 CI time
 
-The earlier run of section 2.1 took 3,596 s of wall time on 8 cores and
-408 CPU-minutes of user plus system time (24,370 s and 83 s, from
-`/usr/bin/time`), over the budget of 150 CPU-minutes (open item
-`ci_time`). The whole sign-off of this commit has not been timed: the
-run of commit 0572510 had spent 66 minutes on the trimmed, model and lock
-benches, with its step runs just started, when it was read, and on this
-machine a loop run of 55 µs took 10 to 18 CPU-minutes. A first run of
-commit 90cf2df was stopped after 34 minutes, because each trimmed point
-also ran a charge run of about 15 minutes (`doc/failures.rst` 10.3). The
-trimmed bench and its shared loop runs, the nine step runs and the
-search logic's flow take most of the time. The attempts at the budget are
-recorded in `doc/failures.rst` (6.1, 6.5, 6.6, 6.8, 6.9, 10.3).
+The run of commit 830ce77 took 4,796 s of wall time for the README's test
+command on 8 cores, and 33,660 s of user plus 154 s of system time, 564
+CPU-minutes, from `/usr/bin/time`. That is over the budget of 150
+CPU-minutes (open item `ci_time`). The trimmed bench takes most of it:
+its 18 points took 13 to 25 minutes of wall time each, with loop runs of
+46 to 76 µs and three loop runs at 1.8 V and 27 °C beside them, and the
+six lock runs took 11 to 21 minutes each. The earlier run of section 2.1
+(a) took 408 CPU-minutes with the step bench, on a machine two to three
+times as fast. The attempts at the budget are
+recorded in `doc/failures.rst` (6.1, 6.5, 6.6, 6.8, 6.9, 10.3 to 10.5).
 
 ## 3. Use
 
