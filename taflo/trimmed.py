@@ -75,10 +75,11 @@ def loop_settled(table):
 
     The lock bench's reading is the mean over the last FINAL modulation
     cycles (9 us at 4 MHz). A loop settling as exp(-t/tau) with tau of 4
-    to 7 us leaves the last reading 0.2 to 0.5 of the difference between
+    to 7 us leaves the last reading 0.1 to 0.4 of the difference between
     the two from its settled value, so agreement within SETTLED leaves
-    about 0.05 to 0.1 %. The lock bench's means wander by about 0.1 %
-    at its tolerances, so a tighter test would seldom end a run.
+    about 0.03 to 0.1 %. The lock bench's means wander by about 0.1 %
+    at its tolerances, so a tighter test would seldom end a run. The
+    tail at ff_hot is slower and leaves more (doc/failures.rst 8.6).
     """
     edges = post.clock_edges(table)
     count = post.MODULATION * post.FINAL
