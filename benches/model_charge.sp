@@ -25,6 +25,13 @@ xreference VDD 0 EN PBIAS PCASC NBIAS reference
 Cwire_pbias PBIAS 0 8f
 Cwire_pcasc PCASC 0 8f
 Cwire_nbias NBIAS 0 12f
+
+* Device under test, right after the reference as in the macro, so that
+* under mismatch it draws the same die as core_values and the loop
+xcore VDD 0 PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ CHARGE CHARGE_B TRANSFER RESET SELECT_REF1 SELECT_REF2 SELECT_REF3
++ SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC core
+
 * NBIAS loads, unit sinks standing for the amplifier and oscillator tails
 XSINK1 VDD NBIAS 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSINK2 VDD NBIAS 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,11 +65,6 @@ Cwire_select_feed3 SELECT_FEED3 0 8f
 * Chopper load, four switch gates of the amplifier and the route
 Cload_chop   CHOP   0 8f
 Cload_chop_b CHOP_B 0 8f
-
-* Device under test
-xcore VDD 0 PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ CHARGE CHARGE_B TRANSFER RESET SELECT_REF1 SELECT_REF2 SELECT_REF3
-+ SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC core
 
 * VREF held, the op-amp input load on VFVC
 Vhold VREF 0 {vref}

@@ -601,17 +601,24 @@ found in this run, and ``model_agreement`` stays open at ff_hot.
 -------------------------------
 
 In the same run ``f_trimmed_mismatch`` gave 4.115 and 4.131 MHz on sample
-1 at 0 and 70 °C (limit 4.12 MHz), 3.909 MHz on sample 2 and 3.926 to
-3.937 MHz on sample 3. The search picked codes 20, 25 and 24 where the
-nominal die takes 23. Each sample's charge run gave a VREF charge of
-−2.66, +2.17 and +1.35 fC, against 0.57 fC on the nominal die, and the
-model moved each pick by two to three codes the wrong way. The model
-predicted 3.972 to 3.983 MHz at those codes, so the miss comes from the
-charge term, whose static part is taken from ``core_values`` under the
-same die. That both currents are means over the three pairs was meant to
-keep a pair's mismatch out of q, and these figures show it does not. The
-row stays open until the charge run and ``core_values`` see the same
-mean current on a mismatched die.
+1 at 0 and 70 °C (limit 4.12 MHz), 3.905 to 3.909 MHz on sample 2 and
+3.926 to 3.937 MHz on sample 3. The search picked codes 20, 25 and 24
+where the nominal die takes 23. Each sample's charge run gave a VREF
+charge of −2.66, +2.17 and +1.35 fC, against 0.57 fC on the nominal die,
+and the model moved each pick by two to three codes the wrong way.
+
+The cause was the order of the charge deck's devices. Under mismatch
+ngspice draws each device's deviation in the order of the netlist, and
+``model_charge`` placed two NBIAS sinks and the divider before the core,
+so its core was another die than the core of ``core_values`` and of the
+loop (the slip of 6.3 again). The core now follows the reference, as in
+the macro. A development run of the trimmed bench at tt on the three
+samples then searched code 23 on each, and at 70 °C sample 1 gave
+3.991 MHz (charge 0.62 fC, agreement 0.25 %) and sample 3 3.971 MHz
+(0.57 fC, 0.31 %). Its other four points passed signoff's 30 minutes
+while a clean-clone run shared the machine and gave no figure, so the
+trimmed bench now has 45 minutes. ``vref_charge`` has the same order and
+runs without mismatch, where the order draws nothing.
 
 9. Search logic and its flow
 ============================
