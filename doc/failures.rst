@@ -616,8 +616,10 @@ the macro. A development run of the trimmed bench at tt on the three
 samples then searched code 23 on each, and at 70 °C sample 1 gave
 3.991 MHz (charge 0.62 fC, agreement 0.25 %) and sample 3 3.971 MHz
 (0.57 fC, 0.31 %). Its other four points passed signoff's 30 minutes
-while a clean-clone run shared the machine and gave no figure, so the
-trimmed bench now has 45 minutes. ``vref_charge`` has the same order and
+while a clean-clone run shared the machine and gave no figure. That
+clean-clone run, of commit 251050b, lost 8 of its 12 nominal trimmed
+points to the same 30 minutes while it shared the machine with this one,
+so the trimmed bench now has 45 minutes. ``vref_charge`` has the same order and
 runs without mismatch, where the order draws nothing.
 
 9. Search logic and its flow
