@@ -138,9 +138,10 @@ class Corner:
         The first point to need the run makes it, by compute(folder), in a
         folder shared by every bench of the sign-off, and the others wait on
         its lock and read its figures. The model bench and the trimmed
-        points of a corner fit the same block runs, so they share them. A failed run leaves no result, and the next point to ask
-        runs it again. Without wait, a run that another point is making
-        gives None at once.
+        points of a corner fit the same block runs, so they share them. A
+        failed run leaves no result, and the next point to ask runs it
+        again. Without wait, a run that another point is making gives None
+        at once.
         """
         key = self.key(bench, vdd, temp, params)
         folder = os.path.join(self.shared_folder(), key)

@@ -93,6 +93,7 @@ class StepRun:
         self.code = int(round(code))
         self.session = None
         self.now = FIRST_LOOK
+        self.stamps = self.values = None
         self.times = None
 
     def table(self):
@@ -100,10 +101,11 @@ class StepRun:
         return waveform.read(self.session.write("step.dat", VECTORS), VECTORS)
 
     def look(self):
-        """Means so far, with the time of the last point kept."""
+        """Means so far, kept with the time of the last point."""
         table = self.table()
         self.now = float(table["time"][-1])
-        return means(table)
+        self.stamps, ends, self.values = means(table)
+        return self.stamps, ends, self.values
 
     def set_code(self, code, mark):
         """Drive the code pins and the marker from the next time point."""
@@ -141,15 +143,12 @@ class StepRun:
         session.command(f"save {' '.join(VECTORS)}")
         session.start("1n", f"{END:.6g}", "1n", f"{FIRST_LOOK:.6g}")
         up = self.lock()
-        stamps, _, values = means(self.table())
-        before = level_before(stamps, values, up)
+        before = level_before(self.stamps, self.values, up)
         self.set_code(self.code + STEP_CODES, True)
         down = self.settle(up, before)
-        stamps, _, values = means(self.table())
-        stepped = level_before(stamps, values, down)
+        stepped = level_before(self.stamps, self.values, down)
         self.set_code(self.code, False)
         end = self.settle(down, stepped)
-        self.table()
         self.times = (up, down, end)
 
     def run(self):
