@@ -48,7 +48,9 @@ rchop chop_source chop 10k
 rchop_b chop_b_source chop_b 10k
 
 * Amplifier under test
-xamp vdd 0 en nbias inp inn chop chop_b out amplifier
+* Hold released, as the divider leaves it once running
+rhold 0 hold 10k
+xamp vdd 0 en hold nbias inp inn chop chop_b out amplifier
 
 * Loop break, with the DC shift of OUT
 lbreak out shift 1e15

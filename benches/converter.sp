@@ -49,7 +49,11 @@ Ren_divider EN_DIVIDER_DRIVE EN_DIVIDER 10k
 
 * Phases from the divider, with the wire loads between the blocks
 xdivider VDD 0 EN_DIVIDER CLK CLK_B CHARGE CHARGE_B TRANSFER RESET CHOP CHOP_B
-+ SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 divider
++ SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 HOLD divider
+* Hold load, the amplifier's two hold gates and the route
+XLOAD_HOLD1 0 HOLD 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLOAD_HOLD2 0 HOLD 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cwire_hold HOLD 0 6f
 Cwire_charge   CHARGE   0 8f
 Cwire_charge_b CHARGE_B 0 8f
 Cwire_transfer TRANSFER 0 8f

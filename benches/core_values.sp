@@ -90,7 +90,9 @@ Vchop   CHOP_DRIVE   0 PWL(0 0 20.003u 0 20.004u {vdd})
 Vchop_b CHOP_B_DRIVE 0 PWL(0 {vdd} 20u {vdd} 20.001u 0)
 Rchop   CHOP_DRIVE   CHOP   10k
 Rchop_b CHOP_B_DRIVE CHOP_B 10k
-xamplifier VDD 0 EN NBIAS FOLLOW_IN FOLLOW_OUT CHOP CHOP_B FOLLOW_OUT amplifier
+* Hold released, as the divider leaves it once running
+Rhold 0 HOLD 10k
+xamplifier VDD 0 EN HOLD NBIAS FOLLOW_IN FOLLOW_OUT CHOP CHOP_B FOLLOW_OUT amplifier
 Cfollow FOLLOW_OUT 0 20f
 
 * Loads after the device under test

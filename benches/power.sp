@@ -33,14 +33,15 @@ xreference vdd_reference 0 en pbias pcasc nbias reference
 xcore vdd_core 0 pbias pcasc code5 code4 code3 code2 code1 code0
 +     charge charge_b transfer reset select_ref1 select_ref2 select_ref3
 +     select_feed1 select_feed2 select_feed3 vref vfvc core
-xamplifier vdd_amplifier 0 en nbias vfvc vref chop chop_b ctrl amplifier
+xamplifier vdd_amplifier 0 en hold nbias vfvc vref chop chop_b ctrl amplifier
 xoscillator vdd_oscillator 0 en nbias ctrl clk clk_b out oscillator
 xdivider vdd_divider 0 en clk clk_b charge charge_b transfer reset chop chop_b
-+        select_ref1 select_ref2 select_ref3 select_feed1 select_feed2 select_feed3
++        select_ref1 select_ref2 select_ref3 select_feed1 select_feed2 select_feed3 hold
 +        divider
 cload out 0 20f
 
 * Wire loads of cells/taflo.spice
+cwire_hold hold 0 6f
 cwire_pbias pbias 0 8f
 cwire_pcasc pcasc 0 8f
 cwire_nbias nbias 0 12f

@@ -42,7 +42,8 @@ xunit_a vdd_a pbias_a pcasc_a unit_a reference_unit
 vunit_a unit_a 0 0.26
 
 * Amplifier, both inputs on VREF
-xamp_a vdd_a 0 en_a nbias_a vref_a vref_a 0 vdd_a ctrl_a amplifier
+rhold_a 0 hold_a 10k
+xamp_a vdd_a 0 en_a hold_a nbias_a vref_a vref_a 0 vdd_a ctrl_a amplifier
 cctrl_a ctrl_a 0 30f
 
 * Oscillator floor current, three unit NMOS
@@ -75,7 +76,8 @@ rvref_b vref_b 0 2.3Meg
 xunit_b vdd_b pbias_b pcasc_b unit_b reference_unit
 vunit_b unit_b 0 0.26
 
-xamp_b vdd_b 0 en_b nbias_b vref_b vref_b 0 vdd_b ctrl_b amplifier
+rhold_b 0 hold_b 10k
+xamp_b vdd_b 0 en_b hold_b nbias_b vref_b vref_b 0 vdd_b ctrl_b amplifier
 cctrl_b ctrl_b 0 30f
 
 xosc_b1 vdd_b nbias_b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

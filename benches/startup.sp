@@ -39,7 +39,9 @@ xcore vdd 0 pbias pcasc code5 code4 code3 code2 code1 code0 charge charge_b tran
 * Chopper parked in its cleared phase
 rchop 0 chop 10k
 rchop_b vdd chop_b 10k
-xamplifier vdd 0 en nbias vfvc vref chop chop_b ctrl amplifier
+* Hold released, as the divider leaves it once running
+rhold 0 hold 10k
+xamplifier vdd 0 en hold nbias vfvc vref chop chop_b ctrl amplifier
 
 * Ring held stopped: its NBIAS load, the floor unit's gate, is the same
 * stopped or running, and a running ring would make the 1 ms ramp a run of

@@ -56,7 +56,7 @@
 *
 * Supply current at tt: 25 nA bias, 100 nA tail, 150 nA stage 2.
 
-.subckt amplifier VDD VSS EN NBIAS INP INN CHOP CHOP_B OUT
+.subckt amplifier VDD VSS EN HOLD NBIAS INP INN CHOP CHOP_B OUT
 
 * Enable inverter
 XENABLE_P ENABLE_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -151,6 +151,10 @@ XRZ10 RZ9 OUT VSS sky130_fd_pr__res_high_po_1p41 L=410
 XOFF_BIAS BIAS EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_X X ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_OUT OUT ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CTRL hold, OUT and X at VSS while HOLD is high
+XHOLD_X X HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHOLD_OUT OUT HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads
 * Estimated as 0.1 fF/um of met2 over field for the route lengths of a

@@ -13,14 +13,14 @@ xcore VDD VSS PBIAS PCASC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 +     SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 VREF VFVC core
 
 * Loop integrator
-xamplifier VDD VSS EN NBIAS VFVC VREF CHOP CHOP_B CTRL amplifier
+xamplifier VDD VSS EN HOLD NBIAS VFVC VREF CHOP CHOP_B CTRL amplifier
 
 * Ring oscillator
 xoscillator VDD VSS EN NBIAS CTRL CLK CLK_B OUT oscillator
 
 * Converter phases
 xdivider VDD VSS EN CLK CLK_B CHARGE CHARGE_B TRANSFER RESET CHOP CHOP_B
-+        SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3
++        SELECT_REF1 SELECT_REF2 SELECT_REF3 SELECT_FEED1 SELECT_FEED2 SELECT_FEED3 HOLD
 +        divider
 
 * Wire loads between blocks
@@ -32,6 +32,7 @@ Cwire_nbias    NBIAS    VSS 12f
 Cwire_vref     VREF     VSS 5f
 Cwire_vfvc     VFVC     VSS 5f
 Cwire_ctrl     CTRL     VSS 6f
+Cwire_hold     HOLD     VSS 6f
 Cwire_clk      CLK      VSS 6f
 Cwire_clk_b    CLK_B    VSS 6f
 Cwire_charge   CHARGE   VSS 8f
