@@ -8,15 +8,19 @@ PYTHON_EXE ?= python3
 CONFIG    := signoff/taflo.toml
 CORNER    ?= tt
 
-BENCHES := lock amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference logic
+BENCHES := amplifier chopper startup trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference power logic
 
-.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple model_code model_temperature model_search model_records power noise line step plots $(BENCHES)
+.PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple ramp model_code model_temperature model_search model_records noise line step plots lock $(BENCHES)
 
 all: test
 
-# One bench at one corner
-$(BENCHES):
+# One bench at one corner, on the drawn core
+$(BENCHES): extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Main job: one lock run from an empty hold capacitor
+lock: extracted
+	$(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --at hold=0
 
 # Search logic through the stock OpenROAD flow, no corners
 .PHONY: flow
@@ -44,21 +48,21 @@ picture: layout
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds --png doc/core_layout.png
 
 # Records outside CI
-span:
+span: extracted
 	$(PYTHON) tools/corner_span.py span --document doc/corners.rst
 
-crossings:
+crossings: extracted
 	$(PYTHON) tools/corner_span.py crossings --document doc/corners.rst
 
 # Both ends run even when one misses a row
-end_mismatch:
+end_mismatch: extracted
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) trimmed --corner ss_cold --samples 5 --at vdd=1.62 --at temp=0 || status=1; \
 	$(SIGNOFF) sim $(CONFIG) trimmed --corner ff_hot --samples 5 --at vdd=1.98 --at temp=70 || status=1; \
 	exit $$status
 
 # Fastest loop at its trim code
-ripple:
+ripple: extracted
 	$(SIGNOFF) sim $(CONFIG) lock --corner ss_cold --samples 5 --at code=62
 
 # Model curves and searches into doc/records
@@ -96,19 +100,26 @@ test: unit extracted
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Datasheet records outside CI
-power noise:
+noise: extracted
 	$(SIGNOFF) sim runs/records.toml $@ --corner tt
 
 # Code step and return at the three step codes of one corner
-step:
+step: extracted
 	$(SIGNOFF) sim runs/records.toml step --corner $(CORNER) --at code=2,30,57 --out build/records/step_$(CORNER)
 
 # Line transient at each corner, each in its own run folder
-line:
+line: extracted
 	status=0; \
 	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim runs/records.toml line --corner $$corner --out build/records/line_$$corner || status=1; \
 	done; \
+	exit $$status
+
+# Supply ramp with EN tied high at the two end corners, each at its trim code
+ramp: extracted
+	status=0; \
+	$(SIGNOFF) sim runs/records.toml ramp --corner ss_cold --at code=62 --out build/records/ramp_ss_cold || status=1; \
+	$(SIGNOFF) sim runs/records.toml ramp --corner ff_hot --at code=2 --out build/records/ramp_ff_hot || status=1; \
 	exit $$status
 
 # Datasheet curves from the records, Matplotlib needed

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Print the figures of a loop bench from the table its deck wrote.
 
-    python3 -m taflo.post lock|step|startup|line [FOLDER]
+    python3 -m taflo.post lock|ramp|step|startup|line|power [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as 'name = value';
 any missing or garbled input ends the run with a non-zero status.
@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from taflo import measure, waveform
+from taflo import devices, measure, waveform
 
 CYCLES = 4          # VCO cycles per converter period
 PHASES = 3          # converter periods per modulation cycle
@@ -27,6 +27,7 @@ READY_BAND = 0.05   # start-up: share of the final reference level
 LINE_BAND = 0.01    # line: share of the frequency before the step
 RING = "v(x1.xoscillator.ring1)"
 RING_HYSTERESIS = 0.3   # volts either side of the middle of the ring's swing
+BLOCKS = ["reference", "core", "amplifier", "oscillator", "divider"]
 
 
 def clock_edges(table, name="v(out)", hysteresis=0.0):
@@ -46,7 +47,7 @@ def modulation_means(edges):
     return (starts + ends) / 2, ends, values
 
 
-def lock(folder):
+def lock(folder, table_name="lock.dat"):
     """Locked frequency, lock time from EN, power and period ripple after lock.
 
     Frequency and power are taken over the last FINAL whole modulation
@@ -57,7 +58,7 @@ def lock(folder):
     which scattered converter periods timed on OUT by 0.08 %, about 0.3 %
     of a single period.
     """
-    table = waveform.read(os.path.join(folder, "lock.dat"), ["v(out)", RING, "v(en)", "v(vdd)", "i(vvdd)"])
+    table = waveform.read(os.path.join(folder, table_name), ["v(out)", RING, "v(en)", "v(vdd)", "i(vvdd)"])
     time = table["time"]
     enable = measure.first_crossing(time, table["v(en)"], table["v(vdd)"][-1] / 2)
     edges = clock_edges(table)
@@ -75,6 +76,26 @@ def lock(folder):
     locked = measure.settle_time(stamps, ends, values, frequency, LOCK_BAND * frequency, enable)
 
     return {"f_mhz": frequency / 1e6, "lock_us": locked * 1e6, "p_uw": power * 1e6, "ripple_pct": ripple}
+
+
+def ramp(folder):
+    """Lock figures of a supply ramp with EN tied high, timed from EN at half the supply."""
+    return lock(folder, "ramp.dat")
+
+
+def power(folder):
+    """MOSFET count of each block in the netlist that the run simulated."""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as netlist:
+            found = devices.counts(netlist.read(), BLOCKS)
+    except OSError as error:
+        raise measure.MeasureError(f"no netlist of the run: {error}") from None
+    except devices.NetlistError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    figures = {f"mosfets_{name}": value for name, value in found.items()}
+    figures["mosfets_total"] = sum(found.values())
+    return figures
 
 
 def settled_level(starts, ends, since, until, where):
@@ -225,7 +246,7 @@ def line(folder):
     }
 
 
-BENCHES = {"lock": lock, "step": step, "startup": startup, "line": line}
+BENCHES = {"lock": lock, "ramp": ramp, "step": step, "startup": startup, "line": line, "power": power}
 
 
 def main(argv):
