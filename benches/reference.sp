@@ -7,7 +7,9 @@ Taflo reference with its loads, enable and supply ramp
 * supply and EN rising at 5 us through 10 kOhm. Copy B sees a supply ramp of
 * {tramp} from 1 us with EN tied to its supply through 10 kOhm. Each drives
 * the loads of the next stages: the core's mirror as eight unit stacks, the
-* amplifier, and the oscillator's floor current as three unit NMOS.
+* amplifier, and the oscillator's floor current as three unit NMOS. The
+* enable time is read on a core unit (enable_us) and on an NBIAS unit
+* (nbias_enable_us).
 
 * Ramp time
 .param tramp=1u
@@ -128,6 +130,8 @@ let i_supply_ua = supply_final*1e6
 * Enable, last time outside 5 % after the EN rise at 5 us
 let off_a = abs(i(vunit_a)/unit_final - 1) gt 0.05
 let enable_us = (vecmax(off_a*time) - 5u)*1e6
+let off_sink = abs(i(vsink_a)/sink_final - 1) gt 0.05
+let nbias_enable_us = (vecmax(off_sink*time) - 5u)*1e6
 
 * Ramp, last time outside 5 % after the ramp ends
 let off_b = abs(i(vunit_b)/ramp_final - 1) gt 0.05
@@ -141,6 +145,7 @@ echo "i_unit_na = $&i_unit_na"
 echo "i_sink_na = $&i_sink_na"
 echo "i_supply_ua = $&i_supply_ua"
 echo "enable_us = $&enable_us"
+echo "nbias_enable_us = $&nbias_enable_us"
 echo "ramp_us = $&ramp_us"
 .endc
 .end

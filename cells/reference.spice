@@ -18,6 +18,22 @@
 * source-drain voltage of V_SG(unit) - V_SG(cascode) + 0.19 V = 0.31 to
 * 0.35 V over the corners.
 *
+* Repeated units are single devices. A device of m units carries m= and
+* mult=, so it is m fingers of the unit's own width: the kit's width
+* dependence and corner shifts then match the units exactly, and mult
+* scales its mismatch as that of m units. A single W = 64 NMOS carries 15
+* to 40 % more than 32 units of W = 2, and a single W = 2 PMOS about half
+* of two units of W = 1 (doc/failures.rst 1.4). Each resistor is one
+* instance of the total length of its drawn strips, which LVS adds up.
+*
+* Start-up. PBIAS is the slow node: the diodes' 1.5 uS against about
+* 1.4 pF of gates gives the loop a time constant of 1.5 to 1.8 us. The
+* kick therefore lands the loop near its end state and stops on PBIAS
+* itself. At EN it pulls PBIAS and PCASC down through one long switch, which
+* sets the slew, and lifts GATE and NBIAS through followers. A copy of the
+* unit senses PBIAS and charges STOP, which discharges KICK for good once
+* the unit current is about I. Nothing draws current once KICK is low.
+*
 * Supply current at tt: 200 nA diodes, 65 nA left branch, 50 nA NBIAS.
 
 .subckt reference VDD VSS EN PBIAS PCASC NBIAS
@@ -26,77 +42,22 @@
 XENABLE_P ENABLE_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XENABLE_N ENABLE_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* PBIAS diodes, two unit stacks
-XDIODE1_M DIODE1_MID PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE1_C PBIAS PCASC DIODE1_MID VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE2_M DIODE2_MID PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE2_C PBIAS PCASC DIODE2_MID VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PBIAS diodes, two unit stacks as one device each
+XDIODE_M DIODE_MID PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XDIODE_C PBIAS PCASC DIODE_MID VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
-* R_CASCODE, 20 strips of 47.5 kOhm
-XRC1 PBIAS RC1 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC2 RC1 RC2 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC3 RC2 RC3 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC4 RC3 RC4 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC5 RC4 RC5 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC6 RC5 RC6 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC7 RC6 RC7 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC8 RC7 RC8 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC9 RC8 RC9 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC10 RC9 RC10 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC11 RC10 RC11 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC12 RC11 RC12 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC13 RC12 RC13 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC14 RC13 RC14 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC15 RC14 RC15 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC16 RC15 RC16 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC17 RC16 RC17 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC18 RC17 RC18 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC19 RC18 RC19 VSS sky130_fd_pr__res_high_po_1p41 L=205
-XRC20 RC19 PCASC VSS sky130_fd_pr__res_high_po_1p41 L=205
+* R_CASCODE, 950 kOhm at tt
+* Narrow high poly, drawn as five strips of about 191 um: a sixteenth of
+* the body capacitance of the 1.41 um strips on PBIAS and PCASC.
+XRC PBIAS PCASC VSS sky130_fd_pr__res_high_po_0p35 L=953.7
 
 * Right side of the pair, 32 units
-XRIGHT1 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT2 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT3 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT4 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT5 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT6 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT7 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT8 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT9 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT10 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT11 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT12 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT13 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT14 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT15 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT16 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT17 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT18 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT19 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT20 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT21 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT22 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT23 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT24 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT25 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT26 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT27 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT28 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT29 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT30 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT31 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIGHT32 PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRIGHT PCASC GATE DEGEN VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
 
-* R_S, 8 strips of 48.0 kOhm
-XRS1 DEGEN RS1 VSS sky130_fd_pr__res_high_po_1p41 L=207
-XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po_1p41 L=207
-XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po_1p41 L=207
-XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po_1p41 L=207
-XRS5 RS4 RS5 VSS sky130_fd_pr__res_high_po_1p41 L=207
-XRS6 RS5 RS6 VSS sky130_fd_pr__res_high_po_1p41 L=207
-XRS7 RS6 RS7 VSS sky130_fd_pr__res_high_po_1p41 L=207
-XRS8 RS7 VSS VSS sky130_fd_pr__res_high_po_1p41 L=207
+* R_S, 384 kOhm at tt
+* Drawn as eight strips of 207 um. The 8.4 um more stands for the heads of
+* the seven strips that one instance leaves out.
+XRS DEGEN VSS VSS sky130_fd_pr__res_high_po_1p41 L=1664.4
 
 * Left branch
 * Narrow mirror device: its width error moves K a little and nothing else.
@@ -107,12 +68,14 @@ XLEFT GATE GATE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 
 * NBIAS branch, half current
 * Two units in series at I/2 set the gate voltage of one unit at I, so NBIAS
-* keeps the unit convention for 50 nA.
+* keeps the unit convention for 50 nA. The PMOS pair stays two devices, as
+* the kit's models end at L = 20 um.
 XNBIAS_M1 NBIAS_MID1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBIAS_M2 NBIAS_MID2 PBIAS NBIAS_MID1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBIAS_C NBIAS PCASC NBIAS_MID2 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNBIAS_D1 NBIAS NBIAS NBIAS_LOW VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNBIAS_D2 NBIAS_LOW NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One long device for the two L = 8 units in series: L = 16.75 gives
+* their gate voltage at 50 nA within 0.3 mV at all three corners.
+XNBIAS_D NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Off levels
 XOFF_PBIAS PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -120,17 +83,30 @@ XOFF_PCASC PCASC EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.12
 XOFF_GATE GATE ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_NBIAS NBIAS ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Start-up
-* KICK is dynamic, so the branch draws nothing once the loop runs. It is
-* precharged while EN is low and carried up with VDD by its capacitor on a
-* supply ramp, then discharged for good when NBIAS rises.
+* Kick
+* KICK is precharged while EN is low and carried up with VDD by its
+* capacitor on a supply ramp.
 XKICK_PRE KICK EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKICK_CAP KICK VDD sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XKICK_SENSE KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Pull both lines down, so the cascodes conduct at once
-XINJECT_PCASC PCASC KICK INJECT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XINJECT_PBIAS PBIAS KICK INJECT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XINJECT_ON INJECT EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The short switches keep KICK's load small. The long one below them sets
+* the slew, 5 to 8 V/us over the corners, slow enough for the sense.
+XINJECT_PCASC PCASC KICK INJECT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINJECT_PBIAS PBIAS KICK INJECT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINJECT_ON INJECT EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Lift GATE and NBIAS
+* Without the lift GATE charges on 65 nA into the right side's 0.45 pF
+* and the loop needs 16 to 20 us. LIFT is off while EN is low, so the
+* followers never fight the off levels.
+XLIFT_ON LIFT ENABLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLIFT_GATE LIFT KICK GATE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLIFT_NBIAS LIFT KICK NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Stop on PBIAS
+* A unit copy, so that it fires at the same unit current at every corner.
+* A narrow copy fired at 0.75 I at ss_cold and 2 I at ff_hot.
+XSENSE STOP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTOP_CLEAR STOP ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKICK_END KICK STOP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads
 * Estimated as 0.1 fF/um of met2 over field for the route lengths of a
@@ -141,5 +117,7 @@ Cwire_nbias NBIAS VSS 2f
 Cwire_gate  GATE  VSS 3f
 Cwire_degen DEGEN VSS 2f
 Cwire_kick  KICK  VSS 1f
+Cwire_stop  STOP  VSS 1f
+Cwire_lift  LIFT  VSS 1f
 
 .ends reference
