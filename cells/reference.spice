@@ -103,7 +103,7 @@ XLIFT_GATE LIFT KICK GATE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.
 XLIFT_NBIAS LIFT KICK NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Stop on PBIAS
 * A unit copy, so that it fires at the same unit current at every corner.
-* A narrow copy fired at 0.75 I at ss_cold and 2 I at ff_hot.
+* A narrow copy is strong at ss_cold and stopped the kick at 0.7 I there.
 XSENSE STOP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSTOP_CLEAR STOP ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKICK_END KICK STOP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

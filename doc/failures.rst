@@ -38,6 +38,78 @@ lines.
 A weaker PBIAS injector (L = 20 µm) failed the first operating point at
 ss_cold with a time step too small. That variant was dropped.
 
+1.4 Single wide devices off by the narrow-width effect
+------------------------------------------------------
+
+Drawn as one device of the total width, the right side (W = 64 µm) carried
+26 % more current than 32 units of W = 2 µm at tt, 39 % more at ss_cold
+and 15 % more at ff_hot at the same bias, which moves K and so I. As 32
+fingers of the total width (nf = 32) it matched at tt but was 6 % strong at
+ss_cold and 4 % weak at ff_hot, because the kit shifts the threshold at a
+corner by the total width. A single PMOS diode of W = 2 µm carried about
+half of two units of W = 1 µm. Each merged device is now one instance
+with m and mult set to its number of units, which gave exactly the units'
+current at all three corners (operating points of single devices).
+
+1.5 Kick overshoot after the merge
+----------------------------------
+
+With the units merged and R_CASCODE in narrow high poly, the loop's small
+signal time constant fell from 2.2 to 1.5 µs at tt and from 2.6 to 1.7 µs
+at ff_hot, but the enable time was still 5.8 µs at tt and 6.4 µs at
+ff_hot. The kick pulled PBIAS to 0.2 V within 0.3 µs and ended only when
+NBIAS reached the threshold of its sense device, 0.6 µs after EN, with the
+unit current at 8 to 12 times its final value. Injectors of L = 12 µm cut
+that peak to 3 to 8 times but not the time (6.1 to 6.6 µs), and injectors
+of L = 20 µm failed the operating point at ss_cold as in 1.3. The kick now
+stops on a unit copy of PBIAS.
+
+1.6 Loop stalled without a lift of GATE
+---------------------------------------
+
+A kick stopped on PBIAS alone left GATE to charge from the left branch's
+65 nA into the right side's 0.45 pF of gate, and the enable time rose to
+16 to 20 µs. Followers on KICK now lift GATE and NBIAS during the kick.
+With GATE lifted alone, NBIAS settled 4.6 to 5.4 µs after EN.
+
+1.7 Long injectors loading KICK
+-------------------------------
+
+With the PBIAS and PCASC injectors at L = 16 µm, their gates took charge
+from KICK's 50 fF capacitor at EN, KICK fell from 1.62 to 1.15 V at
+ss_cold, and the GATE follower lifted GATE to only 0.4 V. The injectors are
+now L = 0.5 µm, and one long switch at their foot, gated by EN, sets the
+slew of PBIAS.
+
+1.8 Charge on STOP
+------------------
+
+STOP fell to −0.4 to −0.5 V at EN and while PBIAS fell, from the clear
+device's channel charge and from the sense device's gate charge, and the
+sense had to return that charge before STOP could rise, so PBIAS
+overshot. Minimum devices (L = 0.15 µm) for the clear and for KICK_END cut
+the peak unit current at ff_hot from 3.4 to 2.8 times its final value,
+and the slower slew of 1.10 brings it to 2.0 times.
+
+1.9 A narrow sense device
+-------------------------
+
+A sense device of W = 0.42 µm stopped the kick at about 0.7 times the
+final unit current at ss_cold, where the narrow-width effect makes it
+strong (a W = 0.5 µm device carries 0.99, 1.57 and 0.79 times a W = 1 µm
+unit's current at tt, ss_cold and ff_hot), and the loop then needed
+3.4 µs from EN there. A unit copy (W = 1 µm) gives 2.4 µs, at 8 % more
+loop time constant for its gate.
+
+1.10 Foot switch of L = 20 µm
+-----------------------------
+
+The foot switch sets the slew, and the slower the slew the closer the kick
+ends to the final state. At L = 20 µm the transient's operating point
+failed at ss_cold (time step too small), as in 1.3. At L = 14 to 19 µm it
+did not, and L = 19 µm gave enable times of 0.5, 2.7 and 3.2 µs at tt,
+ss_cold and ff_hot.
+
 2. Amplifier
 ============
 
