@@ -59,8 +59,8 @@ rchop_b chop_b_source chop_b 10k
 
 * Amplifier under test, OUT on INN through the string
 * Hold released, as the divider leaves it once running
-rhold 0 hold 10k
-xamp vdd 0 en hold nbias inp inn chop chop_b out amplifier
+rrelease 0 release 10k
+xamp vdd 0 en release nbias inp inn chop chop_b out amplifier
 xstring1 out string1 chopper_string
 xstring2 string1 string2 chopper_string
 xstring3 string2 string3 chopper_string
