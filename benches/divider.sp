@@ -101,7 +101,9 @@ while k le 5
   meas tran reset_fall when v(RESET)=half fall=$&k td=$&window_start > /dev/null
   meas tran charge_rise when v(CHARGE)=half rise=$&k td=$&window_start > /dev/null
   meas tran charge_end when v(CHARGE)=half fall=1 td=$&charge_rise > /dev/null
-  meas tran charge_b_fall when v(CHARGE_B)=half fall=1 td=$&charge_rise > /dev/null
+  * make_ns is negative where CHARGE_B falls ahead of CHARGE
+  let charge_early = charge_rise - 20n
+  meas tran charge_b_fall when v(CHARGE_B)=half fall=1 td=$&charge_early > /dev/null
   meas tran charge_b_rise when v(CHARGE_B)=half rise=1 td=$&charge_end > /dev/null
   let gaps = vector(3)
   let gaps[0] = (transfer_rise - charge_fall)*1e9
@@ -166,8 +168,16 @@ let chop_edges = mean(chop_rising)*(points-1)*2
 
 * Pair selection, break-before-make gap, and one move of each pair
 * every three periods in the order 1, 2, 3
+* Each pair's gap where it leaves VREF (SELECT_REF falls, SELECT_FEED
+* rises) and where it joins VREF (SELECT_FEED falls, SELECT_REF rises), at
+* its first move each way in the window. While a pair is open its 200 nA
+* charges its cascode drain, and a gap that differs between the two edges
+* moves that much charge between VREF and FEED each period.
 let select_gap = 1e3
 let select_errors = 0
+let gap_leave = vector(3)
+let gap_join = vector(3)
+let skew = 0
 foreach pair 1 2 3
   let ref_high = v(SELECT_REF$pair) gt half
   let feed_high = v(SELECT_FEED$pair) gt half
@@ -184,9 +194,21 @@ foreach pair 1 2 3
   meas tran feed_rise when v(SELECT_FEED$pair)=half rise=1 td=$&ref_fall > /dev/null
   meas tran feed_fall when v(SELECT_FEED$pair)=half fall=1 td=$&window_start > /dev/null
   meas tran ref_rise when v(SELECT_REF$pair)=half rise=1 td=$&feed_fall > /dev/null
-  let select_gap = min(select_gap, (feed_rise - ref_fall)*1e9)
-  let select_gap = min(select_gap, (ref_rise - feed_fall)*1e9)
+  let index = $pair - 1
+  let gap_leave[index] = (feed_rise - ref_fall)*1e9
+  let gap_join[index] = (ref_rise - feed_fall)*1e9
+  let select_gap = min(select_gap, gap_leave[index])
+  let select_gap = min(select_gap, gap_join[index])
+  let skew = max(skew, abs(gap_join[index] - gap_leave[index]))
 end
+let gap_leave1 = gap_leave[0]
+let gap_leave2 = gap_leave[1]
+let gap_leave3 = gap_leave[2]
+let gap_join1 = gap_join[0]
+let gap_join2 = gap_join[1]
+let gap_join3 = gap_join[2]
+* Pair current 200 nA, so 1 ns of difference is 0.2 fC
+let skew_charge = skew*0.2
 
 * Exactly one pair on VREF at the middle of every period
 let period_index = 0
@@ -207,6 +229,7 @@ let charge_ns = charge_sum/5
 let make_ns = make_sum/5
 let break_ns = break_sum/5
 let i_ua = -supply*1e6
+let p_uw = i_ua*v(VDD)[0]
 echo "min_gap_ns = $&min_gap"
 echo "charge_ns = $&charge_ns"
 echo "make_ns = $&make_ns"
@@ -218,5 +241,14 @@ echo "chop_edges = $&chop_edges"
 echo "chop_in_transfer = $&chop_in_transfer"
 echo "select_gap_ns = $&select_gap"
 echo "select_errors = $&select_errors"
+echo "gap_leave1_ns = $&gap_leave1"
+echo "gap_join1_ns = $&gap_join1"
+echo "gap_leave2_ns = $&gap_leave2"
+echo "gap_join2_ns = $&gap_join2"
+echo "gap_leave3_ns = $&gap_leave3"
+echo "gap_join3_ns = $&gap_join3"
+echo "select_skew_ns = $&skew"
+echo "select_skew_fc = $&skew_charge"
+echo "p_uw = $&p_uw"
 .endc
 .end
