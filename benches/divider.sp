@@ -190,13 +190,21 @@ foreach pair 1 2 3
   if ref_rises ne 2
     let select_errors = select_errors + 1
   end
-  meas tran ref_fall when v(SELECT_REF$pair)=half fall=1 td=$&window_start > /dev/null
-  meas tran feed_rise when v(SELECT_FEED$pair)=half rise=1 td=$&ref_fall > /dev/null
-  meas tran feed_fall when v(SELECT_FEED$pair)=half fall=1 td=$&window_start > /dev/null
-  meas tran ref_rise when v(SELECT_REF$pair)=half rise=1 td=$&feed_fall > /dev/null
+  let feed_rising = (feed_high[1,points-1] gt feed_high[0,points-2]) and inside[0,points-2]
+  let feed_rises = mean(feed_rising)*(points-1)
   let index = $pair - 1
-  let gap_leave[index] = (feed_rise - ref_fall)*1e9
-  let gap_join[index] = (ref_rise - feed_fall)*1e9
+  * A pair that does not move leaves no gap to measure: mark both gaps
+  * 1000 ns, which fails the gap charge row
+  let gap_leave[index] = 1e3
+  let gap_join[index] = 0
+  if ref_rises ge 1 and feed_rises ge 1
+    meas tran ref_fall when v(SELECT_REF$pair)=half fall=1 td=$&window_start > /dev/null
+    meas tran feed_rise when v(SELECT_FEED$pair)=half rise=1 td=$&ref_fall > /dev/null
+    meas tran feed_fall when v(SELECT_FEED$pair)=half fall=1 td=$&window_start > /dev/null
+    meas tran ref_rise when v(SELECT_REF$pair)=half rise=1 td=$&feed_fall > /dev/null
+    let gap_leave[index] = (feed_rise - ref_fall)*1e9
+    let gap_join[index] = (ref_rise - feed_fall)*1e9
+  end
   let select_gap = min(select_gap, gap_leave[index])
   let select_gap = min(select_gap, gap_join[index])
   let skew = max(skew, abs(gap_join[index] - gap_leave[index]))
