@@ -228,6 +228,80 @@ counter's own cell, clocked every VCO cycle on CLK_B and CLK, with an input
 that holds their own output except in S1, so every node is refreshed each
 cycle and stores on a driven gate.
 
+The divider was then rebuilt with a two-bit counter, a rotation counter
+that counts modulo 3 once per converter period and gates that take each
+switch pair's partner as an input (section 13 of the plan). The notes
+below come from that work, schematic divider and extracted core.
+
+5.5 Rotation nodes leaking at the ring's floor
+----------------------------------------------
+
+With L = 0.15 on the clocked PMOS of the rotation flops and on the clear
+PMOS, the divider on a 1.1 us clock (the ring's floor at ff_hot) at ff and
+70 C lost its count: a slave's stored low rose through the inverter
+threshold within 2 us, the state fell from pair 2 back to pair 1, and the
+rotation ran 1, 2, 1, 2. An off PMOS whose series partner is on leaks
+about a nanoampere there. Those devices now have L = 0.5, and the worst
+stored low rises by 35 mV in a period (development run at 1.98 V). The
+counter's master clock PMOS went from L = 0.15 to 0.3 for the same
+reason: its stored low reached 0.65 V by the time its slave closed, and
+now reaches 0.5 V.
+
+5.6 Divider over its power budget
+---------------------------------
+
+The first cut of the new divider drew 0.41 uA at 4 MHz with its loads at
+tt (0.74 uW against 0.7). A run with each group of devices on its own
+supply source showed the chopper's two lines at 84 nA and the bit 1
+inverter at 35 nA, most of it charging the L = 2 delay inverter that made
+CHARGE_B lag CHARGE. CHARGE_B is now NOR(BIT1, CHARGE), which breaks
+before it makes at both ends of the window with no delay stage, the
+chopper gates use minimum PMOS, and the RESET and TRANSFER drivers are
+minimum width: 0.67 uW. The NOR removes the 0.8 ns overlap at the start
+of charge, and with it a loss of 0.17 % of the window's charge (converter
+bench at tt, charge_error_pct from -0.19 to -0.02 %).
+
+5.7 Pair break over a whole CLK phase
+-------------------------------------
+
+A variant that held every selection gate low for the whole CLK phase in
+S1, a gap of 76 ns at 4 MHz, took the open pairs' drains from 0.47 to
+1.62 V, into the cascodes' triode region (vref_charge deck at tt, 1.8 V,
+27 C). The charge then rides on the units' gate capacitance to PBIAS and
+PCASC. The deck read 0.38 fC from VREF, so the row itself did not catch
+it, but the bias lines of all six units take each such kick. The kept
+gates make each gap one gate rise, 0.7 to 1.9 ns over the corners, and
+the drains move by about 10 mV.
+
+5.8 Sixteen dividers in one deck
+--------------------------------
+
+The first rotation bench put one divider a start in one deck, eighteen in
+all. ngspice spent 81 s in subcircuit expansion alone, against 0.5 s for
+the divider bench's one divider, and the run took 436 s. The bench now
+runs one divider sixteen times, each start set by .ic lines that take
+their values from parameters, in 53 s.
+
+5.9 Fault run voided at ff_hot
+------------------------------
+
+With the planted TRANSFER decode in S1, the rotation's masters and slaves
+were open together and the selection stopped moving at ff_hot, so the
+divider bench's measures of the selection gaps found no edge and the run
+gave no figure at all. The bench now marks a pair that does not move as a
+selection error with a 1000 ns gap, which fails the gap charge row, and
+divider_gap reads the overlap as before.
+
+5.10 Hold pin of the chopper bench
+----------------------------------
+
+Found by reading while checking the divider's rows, not run: in the
+chopper bench the amplifier's HOLD pin is tied to the net named hold,
+which is also INP's hold capacitor, fed from 0.46 V through 10 kOhm, and
+the new 10 kOhm from HOLD to ground then holds INP and HOLD near 0.23 V.
+The fix is a net of its own for the amplifier's HOLD pin. The chopper
+bench belongs to the amplifier and was left as it is.
+
 6. Loop benches
 ===============
 
