@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG    := signoff/taflo.toml
 CORNER    ?= tt
 
-BENCHES := amplifier chopper startup standby trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference power logic
+BENCHES := amplifier chopper startup standby rotation trimmed model reach core_values vref_charge switch_leakage cascode core_tc converter divider oscillator reference power logic
 
 .PHONY: all test unit layout extracted picture signoff pending span crossings end_mismatch ripple ramp model_code model_temperature model_search model_records noise line step plots lock $(BENCHES)
 

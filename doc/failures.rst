@@ -364,16 +364,6 @@ gave no figure at all. The bench now marks a pair that does not move as a
 selection error with a 1000 ns gap, which fails the gap charge row, and
 divider_gap reads the overlap as before.
 
-5.10 Hold pin of the chopper bench
-----------------------------------
-
-Found by reading while checking the divider's rows, not run: in the
-chopper bench the amplifier's HOLD pin is tied to the net named hold,
-which is also INP's hold capacitor, fed from 0.46 V through 10 kOhm, and
-the new 10 kOhm from HOLD to ground then holds INP and HOLD near 0.23 V.
-The fix is a net of its own for the amplifier's HOLD pin. The chopper
-bench belongs to the amplifier and was left as it is.
-
 6. Loop benches
 ===============
 
@@ -633,6 +623,16 @@ and with pair 1 held on VREF through 1 Ω, and takes T times the difference
 of the two mean currents over one rotation cycle. At tt the charge is 0.35
 to 0.68 fC (development run of the extracted core), and a window of two
 rotation cycles gave the same to 0.03 fC.
+
+7.5 Hold line of the chopper bench on INP's capacitor
+----------------------------------------------------
+
+When the amplifier gained its HOLD pin, the chopper bench tied it to a
+net named hold that was already INP's hold capacitor, fed from 0.46 V
+through 10 kOhm. The new 10 kOhm from that net to ground held INP and HOLD
+near 0.23 V. It was found by reading the bench, not by a run. The
+amplifier's HOLD pin now has a net of its own (release), tied to ground
+through 10 kOhm.
 
 8. Model
 ========
