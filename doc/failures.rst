@@ -625,7 +625,7 @@ to 0.68 fC (development run of the extracted core), and a window of two
 rotation cycles gave the same to 0.03 fC.
 
 7.5 Hold line of the chopper bench on INP's capacitor
-----------------------------------------------------
+-----------------------------------------------------
 
 When the amplifier gained its HOLD pin, the chopper bench tied it to a
 net named hold that was already INP's hold capacitor, fed from 0.46 V
